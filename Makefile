@@ -1,0 +1,55 @@
+# vigor-tap build
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
+
+.PHONY: all schematics netlists rtl fit test pytest signoff chain_typ clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# type out the schematics from their block scripts (the .sch files are committed)
+schematics:
+	cd xschem/gen && python3 support.py .. && python3 rect_stage.py .. && python3 stage_select.py ..
+
+# xschem exits 0 on a failed netlist, so check for the subcircuit line
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* failed"; rm -f $@; exit 1; }
+
+# Short timers for the transistor chain runs, in clock cycles
+RTL_DWELL ?= 32
+RTL_RETRY ?= 400
+
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s stage_search_cosim -P stage_search_cosim.DWELL_CYCLES=$(RTL_DWELL) \
+		-P stage_search_cosim.RETRY_CYCLES=$(RTL_RETRY) -o build/rtl/stage_search_short.vvp \
+		rtl/stage_search.sv rtl/sim/stage_search_cosim.sv
+
+fit: build/xschem/rect_stage.spice
+	python3 -m model.stage_fit --corner tt --report doc/stage_fit.md
+
+# Python tests of the project's own measurements and fit
+pytest:
+	python3 -m pytest -q tests
+
+# every check of the sign-off, then the open items and the run times of each bench
+signoff: all
+	@status=0; signoff run signoff/vigor_tap.toml || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== time steps and CPU of each bench run"; \
+	bash benches/run_times.sh build/signoff/vigor_tap/spec || status=1; \
+	exit $$status
+
+test: all pytest signoff
+
+# the whole chain at typical, searched to its settled count
+chain_typ: all
+	signoff sim signoff/vigor_tap.toml chain_typ --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+Current into a 1.25 V rail at -12 dBm, four stages
+
+.include $ROOT/spice/rect_core.spice
+.include $ROOT/benches/rf_source.inc
+
+xsource rf_p rf_n 0 sense_p sense_n rf_source_sensed pin_dbm=-12
+xcore rf_p rf_n vrail 0 vrail vrail vrail 0 0 0 0 0 0 vrail rect_core
+vrail vrail 0 1.25
+
+* start the stack and the stages' inner nodes at their settled levels
+.ic v(xcore.out1)=0.3125 v(xcore.bot2)=0.3125 v(xcore.out2)=0.625 v(xcore.bot3)=0.625 v(xcore.out3)=0.9375 v(xcore.bot4)=0.9375 v(xcore.out4)=1.25
++ v(xcore.xstage1.a)=0.2812 v(xcore.xstage1.b)=0.2812 v(xcore.xstage2.a)=0.5938 v(xcore.xstage2.b)=0.5938 v(xcore.xstage3.a)=0.9062 v(xcore.xstage3.b)=0.9062 v(xcore.xstage4.a)=1.219 v(xcore.xstage4.b)=1.219
+.tran 10p 250n 0 10p
+
+.control
+save i(vrail) v(vrail)
+run
+
+* average over 80 RF cycles once the stack has settled
+let i_avg = -1
+let v_avg = -1
+meas tran i_avg avg i(vrail) from=150n to=237.43n
+meas tran v_avg avg v(vrail) from=150n to=237.43n
+if i_avg > -1
+  let i_ua = 1e6*i_avg
+  echo "i_ua = $&i_ua"
+end
+if v_avg > -1
+  echo "vrail_held_v = $&v_avg"
+end
+.endc
+.end

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Whole-chain figures from a chain run's table."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "v(vrail)", "v(rail_good)", "v(en_s1)", "v(en_s2)", "v(en_s3)", "v(en_s4)")
+
+# Tap enables of each count (S1 S2 S3 S4), from the stage-select table
+COUNTS = {
+    (0, 0, 0, 1): 4,
+    (0, 0, 1, 0): 3,
+    (0, 1, 0, 1): 2,
+    (1, 1, 1, 1): 1,
+}
+
+
+class ChainError(Exception):
+    pass
+
+
+def read_table(path):
+    """Read a wrdata table with a header of vector names, one scale column first."""
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ChainError(f"{path}: empty table")
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise ChainError(f"{path}: columns missing: {' '.join(missing)}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise ChainError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise ChainError(f"{path}: expected rows of {len(names)} numbers")
+    return {name: rows[:, names.index(name)] for name in COLUMNS}
+
+
+def decode_counts(table):
+    """Stage count at each point, 0 where the taps match no count (mid-switching or no rail)."""
+    half_rail = table["v(vrail)"] / 2
+    taps = np.stack([table[f"v(en_s{k})"] > half_rail for k in range(1, 5)], axis=1).astype(int)
+    return np.array([COUNTS.get(tuple(row), 0) for row in taps])
+
+
+def chain_figures(table, good_level=0.5):
+    """Lowest rail once rail_good has first risen, and the steps that the count took down."""
+    time = table["time"]
+    rail = table["v(vrail)"]
+
+    # first rise of rail_good, as a share of the rail
+    good = table["v(rail_good)"] > good_level * rail
+    rises = np.flatnonzero(good[1:] & ~good[:-1]) + 1
+    if good[0]:
+        raise ChainError("rail_good is high at the start of the run")
+    if rises.size == 0:
+        raise ChainError("rail_good never rose")
+    first = rises[0]
+
+    # count steps, read only where a count is decoded
+    counts = decode_counts(table)
+    known = counts[counts > 0]
+    if known.size == 0:
+        raise ChainError("no stage count could be decoded")
+    steps_down = int(np.sum(known[1:] < known[:-1]))
+
+    return {
+        "rail_min_v": float(rail[first:].min()),
+        "steps_down": steps_down,
+        "final_stages": int(known[-1]),
+        "good_rise_us": float(time[first] * 1e6),
+    }
+
+
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = Path(argv[1]) if len(argv) > 1 else folder / "chain.dat"
+    print(f"measure_chain: reading {path}")
+    try:
+        figures = chain_figures(read_table(path))
+    except ChainError as error:
+        print(f"measure_chain: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

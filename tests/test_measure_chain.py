@@ -1,0 +1,117 @@
+"""Whole-chain figures."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure_chain  # noqa: E402
+from measure_chain import ChainError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TAPS = {4: (0, 0, 0, 1), 3: (0, 0, 1, 0), 2: (0, 1, 0, 1), 1: (1, 1, 1, 1)}
+
+
+def make_table(rail, good_rise_us, counts, dt_us=0.01):
+    """A chain table: rail(t) in volts, rail_good rising once, counts as (start_us, count) pairs."""
+    time = np.arange(0.0, 10.0, dt_us)
+    table = {"time": time * 1e-6, "v(vrail)": rail(time)}
+    table["v(rail_good)"] = np.where(time >= good_rise_us, table["v(vrail)"], 0.0)
+    count = np.zeros_like(time, dtype=int)
+    for start, value in counts:
+        count[time >= start] = value
+    for k in range(4):
+        level = np.array([TAPS[c][k] if c else 0 for c in count])
+        table[f"v(en_s{k + 1})"] = level * table["v(vrail)"]
+    return table
+
+
+def write_table(path, table):
+    names = measure_chain.COLUMNS
+    rows = np.stack([table[name] for name in names], axis=1)
+    lines = [" ".join(names)] + [" ".join(f"{x:.7e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def dipping_rail(dips):
+    """Ramp to 1.5 V by 2 us, with (centre_us, depth_v) dips 0.2 us wide."""
+    def rail(time):
+        value = np.minimum(time / 2.0, 1.0) * 1.5
+        for centre, depth in dips:
+            value = value - depth * np.clip(1 - abs(time - centre) / 0.1, 0, None)
+        return value
+    return rail
+
+
+def test_known_chain():
+    print("measuring a chain with three steps down and one return")
+    table = make_table(dipping_rail([(6.0, 0.19)]), 3.0, [(0, 4), (5, 3), (7, 2), (8, 4), (9, 3)])
+    figures = measure_chain.chain_figures(table)
+    assert figures["rail_min_v"] == pytest.approx(1.31, abs=1e-6)
+    assert figures["steps_down"] == 3
+    assert figures["final_stages"] == 3
+    assert figures["good_rise_us"] == pytest.approx(3.0, abs=0.011)
+
+
+def test_rail_before_rail_good_is_ignored():
+    print("a deep dip before rail_good rises must not count")
+    table = make_table(dipping_rail([(2.5, 0.6), (6.0, 0.1)]), 3.0, [(0, 4)])
+    assert measure_chain.chain_figures(table)["rail_min_v"] == pytest.approx(1.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("dips", [[(5.0, 0.25), (7.0, 0.2)], [(5.0, 0.2), (7.0, 0.25)]])
+def test_lowest_dip_in_either_order(dips):
+    print(f"dips {dips}")
+    table = make_table(dipping_rail(dips), 3.0, [(0, 4)])
+    assert measure_chain.chain_figures(table)["rail_min_v"] == pytest.approx(1.25, abs=1e-6)
+
+
+def test_steps_up_are_not_counted():
+    table = make_table(dipping_rail([]), 3.0, [(0, 1), (4, 4), (6, 2)])
+    figures = measure_chain.chain_figures(table)
+    assert figures["steps_down"] == 1
+    assert figures["final_stages"] == 2
+
+
+def test_rail_good_that_never_rises_fails():
+    table = make_table(dipping_rail([]), 99.0, [(0, 4)])
+    with pytest.raises(ChainError, match="never rose"):
+        measure_chain.chain_figures(table)
+
+
+def test_rail_good_high_at_start_fails():
+    table = make_table(dipping_rail([]), 3.0, [(0, 4)])
+    table["v(rail_good)"][0] = 1.0
+    with pytest.raises(ChainError, match="high at the start"):
+        measure_chain.chain_figures(table)
+
+
+def test_round_trip_through_a_file(tmp_path):
+    table = make_table(dipping_rail([(6.0, 0.19)]), 3.0, [(0, 4), (5, 3)])
+    path = tmp_path / "chain.dat"
+    write_table(path, table)
+    figures = measure_chain.chain_figures(measure_chain.read_table(path))
+    assert figures["rail_min_v"] == pytest.approx(1.31, abs=1e-5)
+    assert figures["steps_down"] == 1
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ChainError, match="no such table"):
+        measure_chain.read_table(tmp_path / "absent.dat")
+
+
+def test_garbled_table_fails():
+    with pytest.raises(ChainError, match="unreadable number"):
+        measure_chain.read_table(CASES / "chain_garbled.dat")
+
+
+def test_table_without_a_column_fails():
+    with pytest.raises(ChainError, match="columns missing: v\\(rail_good\\)"):
+        measure_chain.read_table(CASES / "chain_no_rail_good.dat")
+
+
+def test_main_fails_on_a_missing_table(tmp_path, capsys):
+    assert measure_chain.main(["measure_chain.py", str(tmp_path / "absent.dat")]) == 1
+    assert "no such table" in capsys.readouterr().err
