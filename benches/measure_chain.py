@@ -50,13 +50,14 @@ def decode_counts(table):
     return np.array([COUNTS.get(tuple(row), 0) for row in taps])
 
 
-def chain_figures(table, good_level=0.5):
+def chain_figures(table, good_share=0.5, good_floor=0.6):
     """Lowest rail once rail_good has first risen, and the steps that the count took down."""
     time = table["time"]
     rail = table["v(vrail)"]
 
-    # first rise of rail_good, as a share of the rail
-    good = table["v(rail_good)"] > good_level * rail
+    # first rise of rail_good above half the rail, where the rail can carry a logic level
+    flag = table["v(rail_good)"]
+    good = (flag > good_share * rail) & (flag > good_floor)
     rises = np.flatnonzero(good[1:] & ~good[:-1]) + 1
     if good[0]:
         raise ChainError("rail_good is high at the start of the run")

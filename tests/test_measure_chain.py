@@ -68,6 +68,17 @@ def test_lowest_dip_in_either_order(dips):
     assert measure_chain.chain_figures(table)["rail_min_v"] == pytest.approx(1.25, abs=1e-6)
 
 
+def test_flag_near_zero_at_start_is_not_a_rise():
+    print("rail_good a few mV above half of a rail near 0 V must not count as risen")
+    table = make_table(dipping_rail([(0.5, 0.02), (6.0, 0.1)]), 3.0, [(0, 4)])
+    early = table["time"] < 0.2e-6
+    table["v(rail_good)"][early] = table["v(vrail)"][early] + 0.001
+    table["v(rail_good)"][0] = 0.0
+    figures = measure_chain.chain_figures(table)
+    assert figures["good_rise_us"] == pytest.approx(3.0, abs=0.011)
+    assert figures["rail_min_v"] == pytest.approx(1.4, abs=1e-6)
+
+
 def test_steps_up_are_not_counted():
     table = make_table(dipping_rail([]), 3.0, [(0, 1), (4, 4), (6, 2)])
     figures = measure_chain.chain_figures(table)

@@ -43,14 +43,14 @@ def test_missing_simulator_fails(tmp_path):
 
 
 def test_search_that_skips_its_dwell_is_caught(tmp_path):
-    print("running the short bench on a copy of the search that skips its dwell")
-    source = (ROOT / "rtl" / "stage_search.sv").read_text()
-    check = "end else if (timer == DWELL_END) begin"
-    assert check in source
-    patched = tmp_path / "stage_search.sv"
-    patched.write_text(source.replace(check, "end else if (1'b1) begin"))
+    print("running the short bench on a copy of the search with the planted dwell fault")
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    (copy / "rtl" / "stage_search.sv").write_text((ROOT / "rtl" / "stage_search.sv").read_text())
+    patch = ROOT / "tests" / "faults" / "search_skips_dwell.patch"
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], check=True, capture_output=True)
     counts = rtl_bench.run(tmp_path, "short", rtl_bench.RUNS["short"],
-                           [patched, ROOT / "tests" / "rtl" / "tb_stage_search.sv"])
+                           [copy / "rtl" / "stage_search.sv", ROOT / "tests" / "rtl" / "tb_stage_search.sv"])
     assert counts["failures"] > 0
 
 

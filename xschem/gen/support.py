@@ -84,34 +84,31 @@ rail_sense = [
 
 comparator = [
  ("Input pair: natives, so the 0.28 V common mode leaves the tail its headroom", [
-  ("M1", "nn", 2, 2, "n1", "inp", "tail", G, "inp side, five 4 um2 natives: about 1.3 mV of mismatch"),
+  ("M1", "nn", 2, 2, "n1", "inp", "tail", G, "inp side, two 4 um2 natives: small, because the pair's drain and gate charge set the delay; about 2 mV of mismatch"),
   ("M2", "nn", 2, 2, "n1", "inp", "tail", G, "inp side"),
-  ("M3", "nn", 2, 2, "n1", "inp", "tail", G, "inp side"),
-  ("M4", "nn", 2, 2, "n1", "inp", "tail", G, "inp side"),
-  ("M5", "nn", 2, 2, "n1", "inp", "tail", G, "inp side"),
-  ("M6", "nn", 2, 2, "o1", "inn", "tail", G, "inn side, matched to M1 to M5"),
-  ("M7", "nn", 2, 2, "o1", "inn", "tail", G, "inn side"),
-  ("M8", "nn", 2, 2, "o1", "inn", "tail", G, "inn side"),
-  ("M9", "nn", 2, 2, "o1", "inn", "tail", G, "inn side"),
-  ("M10", "nn", 2, 2, "o1", "inn", "tail", G, "inn side"),
+  ("M3", "nn", 2, 2, "o1", "inn", "tail", G, "inn side, matched to M1 and M2"),
+  ("M4", "nn", 2, 2, "o1", "inn", "tail", G, "inn side"),
  ]),
  ("Hysteresis, tail and load", [
-  ("M11", "nn", 1.3, 2, "hd", "inp", "tail", G, "joins the inp side while out is high: 13% more width lowers the falling threshold by about 6 mV, 30 mV at the rail-good tap"),
-  ("M12", "n", 0.42, 0.5, "n1", "out", "hd", G, "switch for M11"),
-  ("M13", "n", 0.84, 2, "tail", "nbias", G, G, "tail, two nbias units (about 75 nA at tt)"),
-  ("M14", "n", 0.84, 2, "tail", "nbias", G, G, "second tail unit"),
-  ("M15", "pl", 0.42, 16, "n1", "n1", R, R, "long load: moderate inversion cuts its mismatch to about 1.5 mV at the input"),
-  ("M16", "pl", 0.42, 16, "o1", "n1", R, R, "mirror half of the load"),
+  ("M5", "nn", 0.78, 2, "hd", "inp", "tail", G, "joins the inp side while out is high: 20% more width lowers the falling threshold by about 6 mV, 33 mV at the rail-good tap"),
+  ("M6", "n", 0.42, 0.5, "n1", "out", "hd", G, "switch for M5"),
+  ("M7", "n", 0.84, 2, "tail", "nbias", G, G, "tail, five nbias units (about 150 nA at tt): the pair's gm sets how fast o1 slews on a slow input ramp"),
+  ("M8", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
+  ("M9", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
+  ("M10", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
+  ("M11", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
+  ("M12", "pl", 0.42, 4, "n1", "n1", R, R, "load diode: L = 4 um keeps the mirror pole near 30 ns at the cost of about 3 mV of mismatch at the input"),
+  ("M13", "pl", 0.42, 4, "o1", "n1", R, R, "mirror half of the load"),
  ]),
  ("Second stage, enable and output", [
-  ("M17", "pl", 0.42, 1, "o2", "o1", R, R, "lvt, so it still switches on a 1 V rail"),
-  ("M18", "n", 0.84, 2, "o2", "nbias", G, G, "one nbias unit, so o2 falls within about 0.1 us"),
-  ("M19", "pl", 0.42, 0.5, "enb", "en", R, R, "enable inverter, lvt pull-up for a 1 V rail at ss_cold"),
-  ("M20", "n", 0.42, 0.5, "enb", "en", G, G, "enable inverter"),
-  ("M21", "pl", 0.84, 0.5, "nm", "o2", R, R, "NOR: out is high only while o2 is low and en is high; lvt, because two regular PMOS in series barely conduct at 1.1 V, ss_cold"),
-  ("M22", "pl", 0.84, 0.5, "out", "enb", "nm", R, "NOR series pull-up"),
-  ("M23", "n", 0.42, 0.5, "out", "o2", G, G, "NOR pull-down"),
-  ("M24", "n", 0.42, 0.5, "out", "enb", G, G, "NOR pull-down: holds out low while en is low or the rail is too low"),
+  ("M14", "pl", 0.42, 0.5, "o2", "o1", R, R, "lvt, so it still switches on a 1 V rail; short, so o1 trips it about 0.3 V below the rail"),
+  ("M15", "n", 0.84, 2, "o2", "nbias", G, G, "one nbias unit, so o2 falls within about 0.1 us"),
+  ("M16", "pl", 0.42, 0.5, "enb", "en", R, R, "enable inverter, lvt pull-up for a 1 V rail at ss_cold"),
+  ("M17", "n", 0.42, 0.5, "enb", "en", G, G, "enable inverter"),
+  ("M18", "pl", 0.84, 0.5, "nm", "o2", R, R, "NOR: out is high only while o2 is low and en is high; lvt, because two regular PMOS in series barely conduct at 1.1 V, ss_cold"),
+  ("M19", "pl", 0.84, 0.5, "out", "enb", "nm", R, "NOR series pull-up"),
+  ("M20", "n", 0.42, 0.5, "out", "o2", G, G, "NOR pull-down"),
+  ("M21", "n", 0.42, 0.5, "out", "enb", G, G, "NOR pull-down: holds out low while en is low or the rail is too low"),
  ]),
 ]
 
@@ -121,7 +118,7 @@ clamp = [
   ("M2", "nl", 0.42, 2, "d1", "d1", "d2", "d2", "same device"),
   ("M3", "nl", 0.42, 2, "d2", "d2", "t", "t", "same device"),
   ("M4", "nl", 5.5, 1, "t", "pbias", G, G, "pull-down: W sets the knee, 1.5 V at 1 uA at ff_hot and 1.7 V at 0.6 mA at ss_cold"),
-  ("M5", "p", 4, 4, R, "t", R, R, "about 0.1 pF across the diodes: t follows the rail above the diodes' pole, so node t adds little phase at crossover"),
+  ("M5", "p", 4, 4, R, "t", R, R, "about 0.13 pF across the diodes: t follows the rail above the diodes' pole, which lifts the 10 pF margin from 30 to 57 deg"),
  ]),
  ("Transconductor: every node below carries a fixed fraction of the shunt current, so its pole rises with the shunt current and stays above the loop's crossover", [
   ("M6", "nl", 20, 1, "a", "t", G, G, "with M7 to M9, 80 um: stays in weak inversion up to about 7 uA, so the shunt current rises tenfold per 90 mV of rail"),
@@ -131,7 +128,7 @@ clamp = [
   ("M10", "p", 2, 0.5, "a", "a", R, R, "PMOS diode: small, so node a stays fast"),
  ] + [("M%d" % (11 + index), "p", 2, 0.5, "w", "a", R, R, "mirror unit, eight in all" if index == 0 else "mirror unit") for index in range(8)]),
  ("Shunt: one diode unit and ten shunt units of one size", [
-  ("M19", "n", 10, 0.5, "w", "w", G, G, "diode: a ratio of ten keeps the w pole near five times the crossover on 10 pF"),
+  ("M19", "n", 10, 0.5, "w", "w", G, G, "diode: a ratio of ten keeps the w pole above the crossover on 10 pF"),
  ] + [("M%d" % (20 + index), "n", 10, 0.5, R, "w", G, G, "shunt unit, 67 uA each at 0.6 mA" if index == 0 else "shunt unit") for index in range(10)]),
 ]
 

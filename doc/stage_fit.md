@@ -4,12 +4,12 @@ One rect_stage is fitted to the square-wave approximation of the reference artic
 
 | parameter | value |
 |---|---|
-| k | 4.7431 |
-| eta | 9.7239 |
-| I_ST | 38.51 pA |
+| k | 4.7440 |
+| eta | 9.7533 |
+| I_ST | 39.5 pA |
 | V_t | 25.865 mV (27 C) |
-| residual (rms, relative) | 0.0697 |
-| worst point error (of the largest current) | 0.0595 |
+| residual (rms, relative) | 0.0702 |
+| worst point error (of the largest current) | 0.0616 |
 
 ## Grid
 
@@ -17,21 +17,21 @@ Each point is a transient of 1080 cycles at 915 MHz, with the drive from ideal s
 
 | V_A (V) | V_D (V) | ngspice (uA) | fit (uA) |
 |---|---|---|---|
-| 0.4 | 0.1 | 0.0292 | 0.02441 |
-| 0.4 | 0.2 | 0.02133 | 0.0164 |
-| 0.4 | 0.3 | 0.01305 | 0.01101 |
-| 0.4 | 0.4 | -0.003034 | 0.007393 |
-| 0.55 | 0.1 | 0.3916 | 0.4135 |
-| 0.55 | 0.2 | 0.2846 | 0.2778 |
-| 0.55 | 0.3 | 0.1977 | 0.1867 |
-| 0.55 | 0.4 | 0.1162 | 0.1254 |
-| 0.7 | 0.1 | 6.606 | 6.999 |
-| 0.7 | 0.2 | 4.96 | 4.703 |
-| 0.7 | 0.3 | 3.402 | 3.16 |
-| 0.7 | 0.4 | 2.071 | 2.123 |
+| 0.4 | 0.1 | 0.0292 | 0.02454 |
+| 0.4 | 0.2 | 0.02133 | 0.0165 |
+| 0.4 | 0.3 | 0.01305 | 0.0111 |
+| 0.4 | 0.4 | -0.003034 | 0.007458 |
+| 0.55 | 0.1 | 0.3912 | 0.4124 |
+| 0.55 | 0.2 | 0.2844 | 0.2774 |
+| 0.55 | 0.3 | 0.1976 | 0.1866 |
+| 0.55 | 0.4 | 0.1162 | 0.1255 |
+| 0.7 | 0.1 | 6.523 | 6.925 |
+| 0.7 | 0.2 | 4.91 | 4.658 |
+| 0.7 | 0.3 | 3.376 | 3.134 |
+| 0.7 | 0.4 | 2.06 | 2.108 |
 
 Each point is held to 20% of its own current or of 1% of the largest current, whichever is larger, because the fit weights its points the same way. The fit is within that at every point. The fit and the simulation differ in sign at V_A 0.4 V with V_D 0.4 V, which lies near the stage's open-circuit voltage.
 
 ## Run
 
-This page was written by `make fit` (model/stage_fit.py) from an ngspice-45 run at the tt corner, with the PDK loaded by `.lib` and the netlist build/xschem/rect_stage.spice (SHA-256 e660a73402a1). The deck and its log are in build/fit/tt, and you regenerate the page with `make fit`.
+This page was written by `make fit` (model/stage_fit.py) from an ngspice-45 run at the tt corner, with the PDK loaded by `.lib` and the netlist build/xschem/rect_stage.spice (SHA-256 276b9a03f30d). The deck and its log are in build/fit/tt, and you regenerate the page with `make fit`.

@@ -1,0 +1,38 @@
+# Design notes
+
+Each design failure met while the first cut was built, with its cause and its fix. Figures come from `signoff sim` runs of the named bench on the schematic.
+
+## Rectifier core
+
+| failure | cause | fix |
+|---|---|---|
+| The kit's deep n-well diodes stopped the operating point, even at tt on a node fed through 1 Mohm. | The pw2dn and ps2dn models carry a series resistance of 900e-12 ohm divided by the area. | Each deep n-well junction is a capacitor set from the kit's cj and cjsw at its bias. The junctions never forward-bias in this core. The chain switch's deep n-well ties to out(k-1) for that reason. |
+| Bench currents drifted 2 to 3% between measurement windows. | The stages' inner nodes started at 0 V, and the coupling capacitors settled slowly. | The benches set `.ic` on each stage's inner nodes as well as on the stack, which settles in under 100 ns. |
+| Stage current fell 10 to 40 times at L = 0.3 um. | The pfet_01v8 threshold rises with L. | The rectifying devices keep the minimum length. |
+| Switch drops reached 55 to 60 mV at 0.6 mA with a 1.6 V rail at ss_cold. | With C2 to C4 sized 50/150 um, the mid-stack nodes leave little gate drive. | The chain switches are 80 um (nfet) and 200 um (pfet). `drops` now prints at most 40 mV. |
+| With no supply, the gate capacitance of the large C pfets and S4 pulled their gates up to the rail plus 0.3 V, so the stack stayed open and bot2 fell to -0.37 V. | The drivers had no supply to hold those gates low. | A no-supply detector holds the gates that must be low while out4 is above the rail by an lvt threshold. |
+| A cold start on a large store stalled with the rail near 0.65 V and the four stages in parallel (`chain` at tt). | The drivers of S1 to S3 and of the nfet side of C2 to C4 ran from the lagging rail, so S1 to S3 were half on and the chain switches off. The weak pulls toward out4 need out4 a full pfet threshold above the rail and never engaged. | The last driver stage of those six gates runs from vhigh, the higher of the rail and out4. An lvt pfet gated by S4's own gate passes out4 to vhigh during a cold start. The drivers and rail_inv use lvt pull-ups. |
+| A planted fault that ties the gate of the nfet M1 to its own side moved PCE at tt from 38.5% to 31.4% only, and irail10 not at all. | The diode-connected lvt nfet still rectifies well. | The planted fault ties the gate of the pfet M3 instead, which takes PCE to 16.3% at ss_cold. |
+
+## Reference, comparators, divider and clamp
+
+| failure | cause | fix |
+|---|---|---|
+| A vref built from stacked threshold differences of regular and lvt devices mismatched too much and settled too slowly at 10 nA a branch. | Several threshold terms add their mismatch, and small currents charge the nodes slowly. | vref is one native-over-regular pair in one current. |
+| lvt source followers drifted 6 mV for each volt of rail. | Channel-length modulation at short length. | A native cascode, later replaced by the single pair. |
+| The beta multiplier had no defined operating point. | The gate of its MOS resistor sat on the loop's own node. | The resistor's gate is at vref. |
+| The loop current rose ten times from 0.8 to 1.8 V of rail. | The MOS resistor's gate followed the rail. | The native resistor is gated by vref. |
+| The loop crawled for microseconds after start-up released. | The start-up released on a current ratio at low current. | Start-up also waits for the reference's inner node. |
+| A long start-up switch drove nb below ground. | Its gate charge coupled into nb when it turned off. | A small switch after a long current limiter. |
+| The transient failed at t = 0 at ff_hot. | nrd = nrs = 0 on the 5 V native devices. | Every device carries 0.29/W squares. |
+| The kit's p-well to deep n-well diode held an inner node at 0.38 V with no supply and chattered. | The same series-resistance problem as in the rectifier. | Those diodes are left out of rail_sense and the clamp, so their p-wells carry no modelled junction to the deep n-well. |
+| At ss_cold the start-up NAND and the NOR pull-ups barely conducted on a 1 V rail. | Regular pfets have about 1 V of threshold at ss_cold. | lvt pull-ups. |
+| nbias slewed for about 3 us after start. | It carries the gates of six tail devices. | The start-up branch also charges nbias. |
+
+## Search logic
+
+| failure | cause | fix |
+|---|---|---|
+| The outputs stayed unknown until the first clock in Icarus. | A por_n that starts at 0 gives no negative edge. | The directed bench drives por_n from unknown to 0 at 1 ns. |
+| In co-simulation the enables were all low for the first 51 ns. | ngspice sends no event for an input that starts low. | The co-simulation wrapper holds por_n unknown for 1 ps, and reset lands at 1.3 ns. |
+| A rail too low to switch an input inverter read as reset released. | An inverter followed by a digital inverter reads a dead output as high. | The bridges read each input inverter against the rail, so a low rail reads as reset asserted and rail_good low. |
