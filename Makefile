@@ -4,7 +4,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all schematics netlists rtl fit test pytest signoff chain_typ clean
+.PHONY: all schematics netlists rtl fit plots test pytest signoff chain_typ clean
 
 all: netlists rtl
 
@@ -50,6 +50,11 @@ test: all pytest signoff
 # the whole chain at typical, searched to its settled count
 chain_typ: all
 	signoff sim signoff/vigor_tap.toml chain_typ --corner tt
+
+# datasheet plot of the last chain_typ run (needs requirements-doc.txt)
+plots:
+	python3 doc/plot_chain.py build/signoff/vigor_tap.sim.chain_typ/spec/chain_typ/tt/chain.dat doc/chain_typ.png \
+		"chain_typ at tt: cold start at -5 dBm, search to its settled count (schematic)"
 
 clean:
 	rm -rf build

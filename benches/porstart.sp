@@ -1,25 +1,9 @@
 porstart: power-on reset release from 0 V on 10 pF at -5 dBm
 
-.include $ROOT/spice/rect_core.spice
-.include $ROOT/spice/vigor_tap.spice
-.include $ROOT/spice/search_io.spice
-.include $ROOT/benches/rf_source.inc
+* the whole chain on 10 pF, with the microcontroller asleep for the whole run
+.param clk_period=50n cstore=10p burst_start=1 burst_width=0.2u burst_period=2
 
-xsrc rf_p rf_n 0 rf_source pin_dbm=-5
-
-xdut rf_p rf_n vrail 0 por_n rail_good
-+ en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 vigor_tap
-
-xlogic clk por_n rail_good vrail 0
-+ en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 search_io
-
-* search clock through its source resistance
-vclk clk_src 0 pulse(0 1.8 0 2n 2n 23n 50n)
-rclk clk_src clk 1k
-
-* store and the sleeping microcontroller, whose load fades out below 0.3 V
-cstore vrail 0 10p
-bload vrail 0 i = 1u * min(1, max(0, v(vrail)) / 0.3)
+.include $ROOT/benches/whole_chain.inc
 
 * release: por_n above half the rail, with 0.1 V to spare against start-up noise
 brel rel 0 v = v(por_n) - 0.5 * v(vrail) - 0.1

@@ -8,8 +8,9 @@ xsource rf_p rf_n vss rf_source pin_dbm=0
 xdut rf_p rf_n vrail vss por_n rail_good en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 vigor_tap
 vground vss 0 0
 
-* microcontroller asleep on a small store
-cstore vrail vss 100p
+* microcontroller asleep on a small store, started near the clamp so that
+* the clamp loop settles within the run
+cstore vrail vss 30p
 isleep vrail vss 1u
 
 * enables at the rail or at ground, set by count
@@ -26,7 +27,7 @@ een_s3 en_s3 vss vrail vss {es3}
 een_s4 en_s4 vss vrail vss {es4}
 
 * start levels of the stack, as fractions of the rail, set by count
-.param vs=1.55 o1=0.25 o2=0.5 o3=0.75 o4=1 b2=0.25 b3=0.5 b4=0.75
+.param vs=1.72 o1=0.25 o2=0.5 o3=0.75 o4=1 b2=0.25 b3=0.5 b4=0.75
 .ic v(vrail)={vs} v(xdut.xcore.out1)={o1*vs} v(xdut.xcore.out2)={o2*vs} v(xdut.xcore.out3)={o3*vs}
 + v(xdut.xcore.out4)={o4*vs} v(xdut.xcore.bot2)={b2*vs} v(xdut.xcore.bot3)={b3*vs} v(xdut.xcore.bot4)={b4*vs}
 .tran 20p 400n 0 20p

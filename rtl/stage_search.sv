@@ -104,7 +104,9 @@ module stage_search #(
         end
     end
 
-    // Register the state and the enables of the next count
+    // Register the state, and break before make: for one cycle after a change of
+    // count only the switches that both counts share stay on. Otherwise a ground
+    // switch that turns on before its chain switch turns off shorts a tapped output.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             count              <= 3'd4;
@@ -117,7 +119,7 @@ module stage_search #(
             failed             <= failed_next;
             settled            <= settled_next;
             timer              <= timer_next;
-            {en_c, en_g, en_s} <= switch_enables(count_next);
+            {en_c, en_g, en_s} <= switch_enables(count) & switch_enables(count_next);
         end
     end
 

@@ -61,6 +61,20 @@ module tb_stage_search;
         return {c4, c3, c2, g4, g3, g2, s4, s3, s2, s1};
     endfunction
 
+    // Expected enables: in the first cycle after a change of count only the switches
+    // that the old and the new count share, then those of the new count
+    logic [2:0] last_stages = 3'd4;
+    logic [9:0] expected;
+
+    // Reset goes straight to four stages, with no break cycle
+    always @(negedge por_n)
+        last_stages = 3'd4;
+    always_comb
+        if (stages !== last_stages && last_stages >= 3'd1 && last_stages <= 3'd4)
+            expected = table_enables(last_stages) & table_enables(stages);
+        else
+            expected = table_enables(stages);
+
     task automatic fail(input string what);
         failures++;
         $display("FAIL cycle %0d: %s (stages %0d)", cycle, what, stages);
@@ -81,16 +95,12 @@ module tb_stage_search;
             return;
         if (stages < 3'd1 || stages > 3'd4) begin
             fail($sformatf("stage count out of range %s", where));
-        end else if ({en_c, en_g, en_s} !== table_enables(stages)) begin
+        end else if ({en_c, en_g, en_s} !== expected) begin
             fail($sformatf("enables %b %b %b do not match the table %s", en_c, en_g, en_s, where));
         end else begin
             counts_seen[stages] = 1'b1;
         end
     endtask
-
-    // Expected enables of the present count
-    logic [9:0] expected;
-    always_comb expected = table_enables(stages);
 
     always @(negedge clk) begin
         cycle++;
@@ -100,6 +110,7 @@ module tb_stage_search;
             else
                 counts_seen[stages] = 1'b1;
         end
+        last_stages = stages;
         if (cycle > WATCHDOG_CYCLES) begin
             $display("watchdog: the sequence did not end");
             $finish;

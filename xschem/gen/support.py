@@ -24,7 +24,7 @@ bias_ref = [
  ("Start-up", [
   ("M7", "n", 0.42, 16, R, R, "s1", G, "limits the injection into nb to a few hundred nA"),
   ("M8", "n", 0.42, 0.5, "s1", "start", "nb", G, "small switch, so its gate charge hardly kicks nb when start falls"),
-  ("M42", "n", 0.42, 0.5, "s1", "start", "nbias", G, "also charges nbias, which carries the gates of six tail units and would otherwise slew for microseconds"),
+  ("M42", "n", 0.42, 0.5, "s1", "start", "nbias", G, "also charges nbias, which carries the gates of fourteen tail units and would otherwise slew for microseconds"),
   ("M9", "n", 0.42, 16, R, R, "s2", G, "limits the injection into av"),
   ("M10", "n", 0.42, 0.5, "s2", "start", "av", G, "switch: av must be up before M6 can carry the loop"),
   ("M11", "n", 0.42, 0.5, "pg", "start", "s3", G, "pulls pg so that every PMOS copy starts at once"),
@@ -84,31 +84,36 @@ rail_sense = [
 
 comparator = [
  ("Input pair: natives, so the 0.28 V common mode leaves the tail its headroom", [
-  ("M1", "nn", 2, 2, "n1", "inp", "tail", G, "inp side, two 4 um2 natives: small, because the pair's drain and gate charge set the delay; about 2 mV of mismatch"),
+  ("M1", "nn", 2, 2, "n1", "inp", "tail", G, "inp side, two 4 um2 natives: small, because the pair's drain and gate charge set the delay on a slow input ramp"),
   ("M2", "nn", 2, 2, "n1", "inp", "tail", G, "inp side"),
   ("M3", "nn", 2, 2, "o1", "inn", "tail", G, "inn side, matched to M1 and M2"),
   ("M4", "nn", 2, 2, "o1", "inn", "tail", G, "inn side"),
  ]),
- ("Hysteresis, tail and load", [
-  ("M5", "nn", 0.78, 2, "hd", "inp", "tail", G, "joins the inp side while out is high: 20% more width lowers the falling threshold by about 6 mV, 33 mV at the rail-good tap"),
-  ("M6", "n", 0.42, 0.5, "n1", "out", "hd", G, "switch for M5"),
-  ("M7", "n", 0.84, 2, "tail", "nbias", G, G, "tail, five nbias units (about 150 nA at tt): the pair's gm sets how fast o1 slews on a slow input ramp"),
-  ("M8", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
-  ("M9", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
+ ("Hysteresis: three pair units in series join the inp side while out is high", [
+  ("M5", "nn", 2, 2, "hd", "inp", "h1", G, "a third of a unit, a sixth of the inp side: lowers the falling threshold by about 6 mV, 30 mV of rail at the rail-good tap; whole units hold it within 4 mV over the corners, where a narrow device did not"),
+  ("M6", "nn", 2, 2, "h1", "inp", "h2", G, "second unit of the stack"),
+  ("M7", "nn", 2, 2, "h2", "inp", "tail", G, "third unit of the stack"),
+  ("M8", "n", 0.42, 0.5, "n1", "out", "hd", G, "switch for the stack"),
+ ]),
+ ("Tail and load", [
+  ("M9", "n", 0.84, 2, "tail", "nbias", G, G, "tail, six nbias units (about 170 nA at tt): the pair's gm sets how fast o1 slews on a slow ramp"),
   ("M10", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
   ("M11", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
-  ("M12", "pl", 0.42, 4, "n1", "n1", R, R, "load diode: L = 4 um keeps the mirror pole near 30 ns at the cost of about 3 mV of mismatch at the input"),
-  ("M13", "pl", 0.42, 4, "o1", "n1", R, R, "mirror half of the load"),
+  ("M12", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
+  ("M13", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
+  ("M14", "n", 0.84, 2, "tail", "nbias", G, G, "tail unit"),
+  ("M15", "pl", 0.42, 8, "n1", "n1", R, R, "load diode: L = 8 um halves the load's share of the offset against L = 4 um, for about 20 ns more delay"),
+  ("M16", "pl", 0.42, 8, "o1", "n1", R, R, "mirror half of the load"),
  ]),
  ("Second stage, enable and output", [
-  ("M14", "pl", 0.42, 0.5, "o2", "o1", R, R, "lvt, so it still switches on a 1 V rail; short, so o1 trips it about 0.3 V below the rail"),
-  ("M15", "n", 0.84, 2, "o2", "nbias", G, G, "one nbias unit, so o2 falls within about 0.1 us"),
-  ("M16", "pl", 0.42, 0.5, "enb", "en", R, R, "enable inverter, lvt pull-up for a 1 V rail at ss_cold"),
-  ("M17", "n", 0.42, 0.5, "enb", "en", G, G, "enable inverter"),
-  ("M18", "pl", 0.84, 0.5, "nm", "o2", R, R, "NOR: out is high only while o2 is low and en is high; lvt, because two regular PMOS in series barely conduct at 1.1 V, ss_cold"),
-  ("M19", "pl", 0.84, 0.5, "out", "enb", "nm", R, "NOR series pull-up"),
-  ("M20", "n", 0.42, 0.5, "out", "o2", G, G, "NOR pull-down"),
-  ("M21", "n", 0.42, 0.5, "out", "enb", G, G, "NOR pull-down: holds out low while en is low or the rail is too low"),
+  ("M17", "pl", 0.42, 1, "o2", "o1", R, R, "lvt, so it still switches on a 1 V rail; L = 0.5 um leaked more than M18 sinks at ff_hot with o1 high, and held o2 half-way"),
+  ("M18", "n", 0.84, 2, "o2", "nbias", G, G, "one nbias unit, so o2 falls within about 0.1 us"),
+  ("M19", "pl", 0.42, 0.5, "enb", "en", R, R, "enable inverter, lvt pull-up for a 1 V rail at ss_cold"),
+  ("M20", "n", 0.42, 0.5, "enb", "en", G, G, "enable inverter"),
+  ("M21", "pl", 0.84, 0.5, "nm", "o2", R, R, "NOR: out is high only while o2 is low and en is high; lvt, because two regular PMOS in series barely conduct at 1.1 V, ss_cold"),
+  ("M22", "pl", 0.84, 0.5, "out", "enb", "nm", R, "NOR series pull-up"),
+  ("M23", "n", 0.42, 0.5, "out", "o2", G, G, "NOR pull-down"),
+  ("M24", "n", 0.42, 0.5, "out", "enb", G, G, "NOR pull-down: holds out low while en is low or the rail is too low"),
  ]),
 ]
 
@@ -127,9 +132,9 @@ clamp = [
   ("M9", "nl", 20, 1, "a", "t", G, G, "part of the 80 um device"),
   ("M10", "p", 2, 0.5, "a", "a", R, R, "PMOS diode: small, so node a stays fast"),
  ] + [("M%d" % (11 + index), "p", 2, 0.5, "w", "a", R, R, "mirror unit, eight in all" if index == 0 else "mirror unit") for index in range(8)]),
- ("Shunt: one diode unit and ten shunt units of one size", [
-  ("M19", "n", 10, 0.5, "w", "w", G, G, "diode: a ratio of ten keeps the w pole above the crossover on 10 pF"),
- ] + [("M%d" % (20 + index), "n", 10, 0.5, R, "w", G, G, "shunt unit, 67 uA each at 0.6 mA" if index == 0 else "shunt unit") for index in range(10)]),
+ ("Shunt: one diode unit and fourteen shunt units of one size", [
+  ("M19", "n", 10, 0.5, "w", "w", G, G, "diode: a ratio of fourteen keeps the w pole above the crossover on 10 pF and holds 0 dBm below 1.8 V at ff_hot"),
+ ] + [("M%d" % (20 + index), "n", 10, 0.5, R, "w", G, G, "shunt unit, 43 uA each at 0.6 mA" if index == 0 else "shunt unit") for index in range(14)]),
 ]
 
 

@@ -14,7 +14,48 @@ vigor-tap is an RF energy-harvesting front end for SKY130. It turns 915 MHz RF b
                          vrail ─► store, microcontroller load (testbench)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff sim signoff/vigor_tap.toml BENCH --corner CORNER` with the kit's models at tt (27 C), ss_cold (0 C) and ff_hot (70 C). The mismatch figures are 30 fixed-seed samples of the same command. The model rows have no figure yet.
+
+| row | limit | tt | ss_cold | ff_hot | bench | status |
+|---|---|---|---|---|---|---|
+| PCE, -5 dBm into 20 kohm, four stages | at least 20% (extracted) | 38.1% | 33.5% | 42.2% | pce | met on the schematic, layout not drawn |
+| current into 1.2 V at -10 dBm | at least 2.6 uA | 25.5 uA | 22.9 uA | 26.9 uA | irail10 | met |
+| POR release from 0 V on 10 pF at -5 dBm | at most 2 us | 0.81 us | 1.35 us | 0.54 us | porstart | met |
+| POR rising threshold | 1.0 to 1.2 V | 1.119 V | 1.103 V | 1.159 V | thresholds | met |
+| POR rising threshold, 30 samples | 1.0 to 1.2 V | 1.080 to 1.157 V | 1.063 to 1.143 V | 1.115 to 1.205 V | thresholds | met at tt, where the sign-off runs mismatch; unmet at ff_hot |
+| rail-good falling threshold | 1.30 to 1.45 V | 1.367 V | 1.348 V | 1.417 V | thresholds | met |
+| rail-good falling threshold, 30 samples | 1.30 to 1.45 V | 1.320 to 1.408 V | 1.294 to 1.392 V | 1.375 to 1.456 V | thresholds | met at tt, where the sign-off runs mismatch; unmet at ss_cold and ff_hot |
+| quiescent current at 1.2 V | at most 700 nA (tt) | 647 nA | | | iq | met |
+| device stress at 0 dBm, counts 1 to 4 | at most 1.8 V | 1.656 V | 1.565 V | 1.781 V | stress | met |
+| reference settling after a rail ramp | at most 1.0 us | 1.14 us | 2.80 us | 0.36 us | refstart | unmet at tt and ss_cold |
+| clamp phase margin on 10 pF and 1 uF | at least 45 deg | 57.8 / 89.8 deg | 57.2 / 88.8 deg | 56.3 / 90.0 deg | clampstab | met |
+| whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.335 V | 1.258 V | 1.366 V | chain | met |
+| whole chain: steps down from four | at least 1 | 3 | 3 | 3 | chain | met |
+| whole chain to its settled count | at least 1.2 V (tt) | 1.335 V, settled at 2 stages | | | chain_typ | met |
+| search reset: unknown outputs, failures | 0, 0 | 0, 0 | | | rtl | met |
+| current into 1.2 V at -14 dBm (stretch) | at least 2.6 uA | 9.00 uA | 6.63 uA | 10.1 uA | irail14 | met |
+| PCE at typical (stretch) | at least 30% | 38.1% | | | pce | met |
+| search rows on the model, model agreement | | | | | model | not built |
+| routed search: slack, violations | | | | | flow | not built |
+
+The rows that the configuration adds for the plan's budgets:
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| largest on-switch drop at 3 uA | at most 10 mV | 1.3 mV | 3.9 mV | 0.5 mV | drops |
+| largest on-switch drop at 0.6 mA | at most 50 mV | 41.4 mV | 45.1 mV | 41.1 mV | drops |
+| current into 1.25 V at -12 dBm | at least 3.2 uA | 16.0 uA | 13.5 uA | 17.2 uA | irail12 |
+| clamp: rail at 0.6 mA | at most 1.75 V (ss_cold) | 1.723 V | 1.703 V | 1.785 V | clampiv |
+| clamp: current at 1.45 V | at most 1 uA (ff_hot) | 0.57 uA | 0.51 uA | 0.68 uA | clampiv |
+| clamp: ripple after current steps | at most 5 mV | 0.11 mV | 0.11 mV | 0.12 mV | clampstep |
+
+![chain_typ at tt](doc/chain_typ.png)
+
+The plot, drawn by `make plots` (`doc/plot_chain.py`) from the `chain_typ` run at tt, shows a cold start at -5 dBm, the POR release, the search stepping from four stages to one, the failure of one stage under the bursts, the return to four and the settled count of two.
+
+A `chain` run takes about 130,000 time points and 250 to 275 s of transient analysis at each corner on one ngspice thread, and `chain_typ` 285,000 points and 566 s at tt. CI prints the points and time of every bench run after the sign-off.
 
 ## Quick start
 

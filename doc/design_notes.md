@@ -36,3 +36,14 @@ Each design failure met while the first cut was built, with its cause and its fi
 | The outputs stayed unknown until the first clock in Icarus. | A por_n that starts at 0 gives no negative edge. | The directed bench drives por_n from unknown to 0 at 1 ns. |
 | In co-simulation the enables were all low for the first 51 ns. | ngspice sends no event for an input that starts low. | The co-simulation wrapper holds por_n unknown for 1 ps, and reset lands at 1.3 ns. |
 | A rail too low to switch an input inverter read as reset released. | An inverter followed by a digital inverter reads a dead output as high. | The bridges read each input inverter against the rail, so a low rail reads as reset asserted and rail_good low. |
+
+## Whole chain
+
+| failure | cause | fix |
+|---|---|---|
+| The chain run's operating point put the rail at -0.57 V. | A 1 uA current source on an unpowered rail pulls it below ground until junctions conduct. | The testbench's microcontroller load fades out below 0.3 V, as a real one does. |
+| On the 150 pF store of the chain run the rail stalled near 1.0 V. | The first-cut clamp shunted the rail whenever its gain stages were not yet biased, and relaxed between 0.96 and 1.76 V at 0 dBm. | The clamp's chain now carries a fixed share of the shunt current at every node, with a capacitor across the trigger diodes. `clampstab` gives 57 deg on 10 pF and 90 deg on 1 uF, and `clampstep` shows no relaxation. |
+| Rail-good reacted about 0.5 us after the rail crossed its threshold, and a failing count took the rail to 1.22 V at tt and 1.14 V at ss_cold. | The comparator's first stage ran on two tail units and a 16 um load. | Six tail units, two natives a side and a 0.42/8 um load give about 0.2 us at tt (0.215 us for the POR and 0.174 us for rail-good, from a delay deck run outside the benches). The 30-sample rail-good run at tt then spans 1.320 to 1.408 V. A 0.42/4 um load was faster still but left one sample 0.9 mV above the 1.30 V floor. |
+| Moving from two stages to one dropped the rail by 0.3 V within 50 ns at ss_cold. | The enables of the new count arrived together, so G2 to G4 turned on before C2 to C4 turned off and shorted the tapped outputs to ground through the chain switches. | The search breaks before it makes. For one clock after a change of count only the switches that both counts share are on. The directed bench checks that cycle. Reset still goes straight to four stages. |
+| `stress` read 1.93 V at tt with the redesigned clamp. | The bench started the rail at 1.55 V on 100 pF and judged it 150 ns later, while the clamp loop was still settling from the start. | The store is 30 pF and the rail starts at 1.72 V, near the clamp, so that the loop settles within the run. |
+| `stress` read 1.81 V at ff_hot. | The clamp's weak-inversion slope is softer when hot, and ten shunt units left the rail at 1.76 V with the rectifier's current at 0 dBm. | Fourteen shunt units. `stress` reads 1.78 V at ff_hot. |
