@@ -13,6 +13,7 @@ cw_refok ref_ok 0 5f
 .control
 save v(vrail) i(vm_clamp)
 tran 200n 912u
+rusage trantime tranpoints traniter
 
 * read the current at each rail, and the rail at 0.6 mA
 let iclamp = i(vm_clamp)

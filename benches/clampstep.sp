@@ -22,6 +22,7 @@ x1u v1u railcell cstore=1u
 .control
 save v(v10p) v(v150p) v(v1u)
 tran 10n 1m 0 20n uic
+rusage trantime tranpoints traniter
 
 * take the peak-to-peak about the straight line through each window's ends, so that
 * the slow drift of the 1 uF rail at 10 uA does not count as ripple

@@ -30,6 +30,7 @@ cw_good rail_good 0 5f
 .control
 save v(vrail) i(vm_ref) i(vm_sense) i(vm_por) i(vm_good) i(vm_clamp)
 tran 10n 20u
+rusage trantime tranpoints traniter
 
 * average the settled idle current over the last 5 us, from a transient because a
 * failed operating point would pass silently

@@ -15,6 +15,7 @@ vrail vrail 0 1.2
 .control
 save i(vrail) v(vrail)
 run
+rusage trantime tranpoints traniter
 
 * average over 80 RF cycles once the stack has settled
 let i_avg = -1

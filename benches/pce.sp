@@ -19,6 +19,7 @@ cstore vrail 0 1p
 .control
 save v(vrail) v(rf_p) v(rf_n) v(sense_p) v(sense_n)
 run
+rusage trantime tranpoints traniter
 
 * power entering the core at its pins, and power into the load over 100 RF cycles
 let pin_core = (v(rf_p)*v(sense_p) + v(rf_n)*v(sense_n))/1000

@@ -32,6 +32,7 @@ foreach ramp 100e-9 20e-6
   let t_stop = t_end + 6e-6
   let t_final = t_end + 5.9e-6
   tran 2n $&t_stop
+  rusage trantime tranpoints traniter
 
   * final values, then the last time each left its 1 % band; nbias is the gate
   * of the loop's NMOS diode, where 1 % of current is n*Ut*0.01, taken as 0.3 mV

@@ -4,10 +4,14 @@ set -euo pipefail
 top=${1:?usage: run_times.sh SPEC_FOLDER}
 [ -d "$top" ] || { echo "run_times: no folder $top" >&2; exit 1; }
 
-# list each run log with its points and analysis time
+# add up every transient of each run log; a run with none is an operating point or AC run
 find "$top" -name run.log | sort | while read -r log; do
     run=${log#"$top"/}
-    points=$(grep -m1 -o 'Transient timepoints = [0-9]*' "$log" | grep -o '[0-9]*$' || true)
-    seconds=$(grep -m1 -o 'Transient analysis time = [0-9.eE+-]*' "$log" | grep -o '[0-9.eE+-]*$' || true)
-    printf '%-48s points %-10s seconds %s\n' "${run%/run.log}" "${points:--}" "${seconds:--}"
+    awk -v run="${run%/run.log}" '
+        /Transient timepoints = / { points += $NF; found = 1 }
+        /Transient analysis time = / { seconds += $NF }
+        END {
+            if (found) printf "%-48s points %-10d seconds %.1f\n", run, points, seconds
+            else printf "%-48s no transient\n", run
+        }' "$log"
 done

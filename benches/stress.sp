@@ -94,6 +94,7 @@ foreach count 4 3 2 1
   save xdut.xcore.xstage1.a xdut.xcore.xstage1.b xdut.xcore.xstage2.a xdut.xcore.xstage2.b
   save xdut.xcore.xstage3.a xdut.xcore.xstage3.b xdut.xcore.xstage4.a xdut.xcore.xstage4.b
   run
+  rusage trantime tranpoints traniter
   linearize
   let i1 = floor(t_settled/20e-12)
   let i2 = length(time) - 1

@@ -25,6 +25,7 @@ cw_good rail_good 0 5f
 .control
 save v(vrail) v(por_n) v(rail_good)
 tran 100n 1220u
+rusage trantime tranpoints traniter
 
 * take each edge where its output crosses half the rail, rising edges on the way
 * up and falling edges on the way down

@@ -40,6 +40,8 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 | search rows on the model, model agreement | | | | | model | not built |
 | routed search: slack, violations | | | | | flow | not built |
 
+`signoff run` leaves the stretch row i_rail_m14dbm unmeasured, because its locked row gives no reason for a bench that holds the rail at 1.2 V rather than at the corner's vdd. The figures above come from `signoff sim`, which judges it.
+
 The rows that the configuration adds for the plan's budgets:
 
 | row | limit | tt | ss_cold | ff_hot | bench |
