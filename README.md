@@ -3,15 +3,16 @@
 vigor-tap is an RF energy-harvesting front end for SKY130. It turns 915 MHz RF between -12 and 0 dBm into a 1.2 to 1.8 V rail for a batteryless microcontroller. A four-stage cross-connected bridge rectifier charges the rail through a stage-select network, and a stage search in SystemVerilog picks the fewest stages that still hold the rail once power-on reset has released. A self-biased MOS-only reference serves two comparators of one topology, the power-on reset (POR) and a rail-good flag at 1.35 V, and a diode-stack shunt clamp caps the rail below 1.8 V. Every block runs from the rail that the rectifier makes.
 
 ```
- testbench: 50 ohm ─ balun ─ L-match (Q 30) ─ pads (2 nH, 200 fF) ─┐
- ┌─────────────────────────────── vigor_tap ──────────────────────┼─────────────────────┐
- │  rect_core:  rect_stage x4  +  stage_select  ◄─────────────────┘ rf_p, rf_n          │
- │        │ switch enables x10                  │                                      │
- │  stage_search (SystemVerilog) ◄─ clk         └──► vrail ──┬─► clamp                  │
- │        ▲ rail_good     ▲ por_n (reset)                    ├─► bias_ref ─► vref, bias  │
- │  comparator (rail-good) comparator (POR) ◄── rail_sense ◄──┘                          │
- └───────────────────────────────────────────────────────────────────────────────────────┘
-                         vrail ─► store, microcontroller load (testbench)
+ testbench: 50 ohm - balun - L-match (Q 30) - pads (2 nH, 200 fF) --> rf_p, rf_n
+ +--------------------------------------------------------------------------------------+
+ | vigor-tap                                                                            |
+ | rect_core:  rect_stage x4  +  stage_select  <----------------- rf_p, rf_n            |
+ |       | switch enables x10                |                                          |
+ | stage_search (SystemVerilog) <- clk       +--> vrail --+--> clamp                    |
+ |       ^ rail_good     ^ por_n (reset)                  +--> bias_ref --> vref, bias  |
+ | comparator (rail-good), comparator (POR) <-- rail_sense <--+                         |
+ +--------------------------------------------------------------------------------------+
+   vrail --> store and microcontroller load (testbench)
 ```
 
 ## Results
