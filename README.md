@@ -138,7 +138,7 @@ After reset the count is 4. After a dwell of rail_good high (8192 clock cycles, 
 | chain_typ | the same, run to the settled count, 25 us, at tt |
 | rtl | the search's self-checking directed bench in Icarus |
 
-Every RF bench drives the core through `benches/rf_source.inc`: a 50 ohm source, a lumped lattice balun and an L-match whose inductors have a Q of 30, and 2 nH and 200 fF at each pad, with one set of values matched at -12 dBm into four stages with the rail at 1.25 V. The chain runs scale the store to 150 pF and the microcontroller's bursts to 100 uA for 0.2 us every 1 us. `benches/measure_chain.py` reads the chain table and prints the lowest rail once rail_good has risen and the steps the search took.
+Every RF bench drives the core through `benches/rf_source.inc`: a 50 ohm source, a lumped lattice balun and an L-match whose inductors have a Q of 30, and 2 nH and 200 fF at each pad, with one set of values matched at -12 dBm into four stages with the rail at 1.25 V. The chain runs scale the store to 150 pF and the microcontroller's bursts to 100 uA for 0.2 us every 1 us. That burst is about one comparator delay, not the three that the plan asks for, because a longer burst on a store that -5 dBm can charge within the run would droop the rail by far more than 100 mV. It is on the pending list. `benches/measure_chain.py` reads the chain table and prints the lowest rail once rail_good has risen and the steps the search took.
 
 The configuration adds rows of its own for budgets that the plan's review turned into cases: switch drops, the -12 dBm current, the clamp's knee, leakage and ripple. The planted faults are in `tests/faults/`. `make fit` fits the square-wave model of one stage to ngspice runs at tt and writes `doc/stage_fit.md`.
 
