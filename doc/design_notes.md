@@ -47,3 +47,7 @@ Each design failure met while the first cut was built, with its cause and its fi
 | Moving from two stages to one dropped the rail by 0.3 V within 50 ns at ss_cold. | The enables of the new count arrived together, so G2 to G4 turned on before C2 to C4 turned off and shorted the tapped outputs to ground through the chain switches. | The search breaks before it makes. For one clock after a change of count only the switches that both counts share are on. The directed bench checks that cycle. Reset still goes straight to four stages. |
 | `stress` read 1.93 V at tt with the redesigned clamp. | The bench started the rail at 1.55 V on 100 pF and judged it 150 ns later, while the clamp loop was still settling from the start. | The store is 30 pF and the rail starts at 1.72 V, near the clamp, so that the loop settles within the run. |
 | `stress` read 1.81 V at ff_hot. | The clamp's weak-inversion slope is softer when hot, and ten shunt units left the rail at 1.76 V with the rectifier's current at 0 dBm. | Fourteen shunt units. `stress` reads 1.78 V at ff_hot. |
+
+## Open misses
+
+`refstart` misses its 1.0 us limit at tt and ss_cold. The attempts so far are the start-up changes above (a start-up that also waits for the reference's inner node, and injection into nbias), which took tt from several microseconds to 1.58 us, and the faster comparator, after which tt reads 1.14 us and ss_cold 2.80 us (ff_hot 0.36 us). At tt the comparators' switching disturbs vref for about 1 us after the ramp. At ss_cold the loop current is low, so the nodes charge slowly. The row is on the pending list with these figures.
