@@ -12,7 +12,7 @@ netlists: $(NETLISTS)
 
 # type out the schematics from their block scripts (the .sch files are committed)
 schematics:
-	cd xschem/gen && python3 support.py .. && python3 rect_stage.py .. && python3 stage_select.py ..
+	cd xschem/gen && for script in rect_stage stage_select bias_ref rail_sense comparator clamp; do python3 $$script.py .. || exit 1; done
 
 # xschem exits 0 on a failed netlist, so check for the subcircuit line
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

@@ -8,9 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATORS = {
-    "support.py": ["bias_ref", "rail_sense", "comparator", "clamp"],
     "rect_stage.py": ["rect_stage"],
     "stage_select.py": ["stage_select"],
+    "bias_ref.py": ["bias_ref"],
+    "rail_sense.py": ["rail_sense"],
+    "comparator.py": ["comparator"],
+    "clamp.py": ["clamp"],
 }
 
 
