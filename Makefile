@@ -12,7 +12,7 @@ netlists: $(NETLISTS)
 
 # type out the schematics from their block scripts (the .sch files are committed)
 schematics:
-	cd xschem/gen && for script in rect_stage stage_select bias_ref rail_sense comparator clamp; do python3 $$script.py .. || exit 1; done
+	cd xschem/gen && for script in rect_stage stage_select stage_drive bias_ref rail_sense comparator clamp; do python3 $$script.py .. || exit 1; done
 
 # xschem exits 0 on a failed netlist, so check for the subcircuit line
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

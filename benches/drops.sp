@@ -5,7 +5,9 @@ Stage-select on-switch drops at DC
 .param ec2=1 ec3=1 ec4=1 eg2=0 eg3=0 eg4=0 es1=0 es2=0 es3=0 es4=1
 
 xselect out1 out2 out3 out4 bot2 bot3 bot4 vrail 0
-+ en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 stage_select
++ gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 stage_select
+xdrive en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 vrail 0 out4
++ gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 stage_drive
 vrail vrail 0 {vr}
 
 * stages as current sources, each with a shunt that sets its voltage

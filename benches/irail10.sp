@@ -4,11 +4,13 @@ Current into a 1.2 V rail at -10 dBm, four stages
 .include $ROOT/benches/rf_source.inc
 
 xsource rf_p rf_n 0 sense_p sense_n rf_source_sensed pin_dbm=-10
-xcore rf_p rf_n vrail 0 vrail vrail vrail 0 0 0 0 0 0 vrail rect_core
+xcore rf_p rf_n vrail 0 out4 gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 rect_core
+xdrive vrail vrail vrail 0 0 0 0 0 0 vrail vrail 0 out4
++ gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 stage_drive
 vrail vrail 0 1.2
 
 * start the stack and the stages' inner nodes at their settled levels
-.ic v(xcore.out1)=0.3 v(xcore.bot2)=0.3 v(xcore.out2)=0.6 v(xcore.bot3)=0.6 v(xcore.out3)=0.9 v(xcore.bot4)=0.9 v(xcore.out4)=1.2
+.ic v(xcore.out1)=0.3 v(xcore.bot2)=0.3 v(xcore.out2)=0.6 v(xcore.bot3)=0.6 v(xcore.out3)=0.9 v(xcore.bot4)=0.9 v(out4)=1.2
 + v(xcore.xstage1.a)=0.27 v(xcore.xstage1.b)=0.27 v(xcore.xstage2.a)=0.57 v(xcore.xstage2.b)=0.57 v(xcore.xstage3.a)=0.87 v(xcore.xstage3.b)=0.87 v(xcore.xstage4.a)=1.17 v(xcore.xstage4.b)=1.17
 .tran 10p 250n 0 10p
 

@@ -4,13 +4,15 @@ Power conversion efficiency at -5 dBm into 20 kohm, four stages
 .include $ROOT/benches/rf_source.inc
 
 xsource rf_p rf_n 0 sense_p sense_n rf_source_sensed pin_dbm=-5
-xcore rf_p rf_n vrail 0 vrail vrail vrail 0 0 0 0 0 0 vrail rect_core
+xcore rf_p rf_n vrail 0 out4 gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 rect_core
+xdrive vrail vrail vrail 0 0 0 0 0 0 vrail vrail 0 out4
++ gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 stage_drive
 rload vrail 0 20k
 cstore vrail 0 1p
 
 * start the rail near its settled level, and the stack and inner nodes with it
 .param vstart=1.27 vq={vstart/4}
-.ic v(vrail)={vstart} v(xcore.out4)={vstart}
+.ic v(vrail)={vstart} v(out4)={vstart}
 + v(xcore.out1)={vq} v(xcore.bot2)={vq} v(xcore.out2)={2*vq} v(xcore.bot3)={2*vq} v(xcore.out3)={3*vq} v(xcore.bot4)={3*vq}
 + v(xcore.xstage1.a)={0.9*vq} v(xcore.xstage1.b)={0.9*vq} v(xcore.xstage2.a)={1.9*vq} v(xcore.xstage2.b)={1.9*vq}
 + v(xcore.xstage3.a)={2.9*vq} v(xcore.xstage3.b)={2.9*vq} v(xcore.xstage4.a)={3.9*vq} v(xcore.xstage4.b)={3.9*vq}

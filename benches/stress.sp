@@ -29,7 +29,7 @@ een_s4 en_s4 vss vrail vss {es4}
 * start levels of the stack, as fractions of the rail, set by count
 .param vs=1.72 o1=0.25 o2=0.5 o3=0.75 o4=1 b2=0.25 b3=0.5 b4=0.75
 .ic v(vrail)={vs} v(xdut.xcore.out1)={o1*vs} v(xdut.xcore.out2)={o2*vs} v(xdut.xcore.out3)={o3*vs}
-+ v(xdut.xcore.out4)={o4*vs} v(xdut.xcore.bot2)={b2*vs} v(xdut.xcore.bot3)={b3*vs} v(xdut.xcore.bot4)={b4*vs}
++ v(xdut.out4)={o4*vs} v(xdut.xcore.bot2)={b2*vs} v(xdut.xcore.bot3)={b3*vs} v(xdut.xcore.bot4)={b4*vs}
 .tran 20p 400n 0 20p
 
 .control
@@ -86,11 +86,11 @@ foreach count 4 3 2 1
     alterparam b4=0
   end
   reset
-  save vrail vss xdut.xcore.out1 xdut.xcore.out2 xdut.xcore.out3 xdut.xcore.out4 xdut.xcore.bot2
-  save xdut.xcore.bot3 xdut.xcore.bot4 xdut.xcore.xselect.gs1 xdut.xcore.xselect.gs2
-  save xdut.xcore.xselect.gs3 xdut.xcore.xselect.gs4 xdut.xcore.xselect.gcn2 xdut.xcore.xselect.gcn3
-  save xdut.xcore.xselect.gcn4 xdut.xcore.xselect.gcp2 xdut.xcore.xselect.gcp3
-  save xdut.xcore.xselect.gcp4 xdut.xcore.xselect.gg2 xdut.xcore.xselect.gg3 xdut.xcore.xselect.gg4
+  save vrail vss xdut.xcore.out1 xdut.xcore.out2 xdut.xcore.out3 xdut.out4 xdut.xcore.bot2
+  save xdut.xcore.bot3 xdut.xcore.bot4 xdut.gs1 xdut.gs2
+  save xdut.gs3 xdut.gs4 xdut.gcn2 xdut.gcn3
+  save xdut.gcn4 xdut.gcp2 xdut.gcp3
+  save xdut.gcp4 xdut.gg2 xdut.gg3 xdut.gg4
   save xdut.xcore.xstage1.a xdut.xcore.xstage1.b xdut.xcore.xstage2.a xdut.xcore.xstage2.b
   save xdut.xcore.xstage3.a xdut.xcore.xstage3.b xdut.xcore.xstage4.a xdut.xcore.xstage4.b
   run
@@ -102,23 +102,24 @@ foreach count 4 3 2 1
   * node pairs across every switch: taps, chain and ground
   set first = ( vrail )
   set second = ( vss )
+  set outs = ( xdut.xcore.out1 xdut.xcore.out2 xdut.xcore.out3 xdut.out4 )
   foreach k 1 2 3 4
-    set first = ( $first xdut.xcore.xselect.gs$k xdut.xcore.xselect.gs$k xdut.xcore.out$k )
-    set second = ( $second xdut.xcore.out$k vrail vrail )
+    set first = ( $first xdut.gs$k xdut.gs$k $outs[$k] )
+    set second = ( $second $outs[$k] vrail vrail )
   end
   foreach k 2 3 4
     let j = $k - 1
-    set first = ( $first xdut.xcore.xselect.gcn$k xdut.xcore.xselect.gcn$k xdut.xcore.xselect.gcp$k )
+    set first = ( $first xdut.gcn$k xdut.gcn$k xdut.gcp$k )
     set second = ( $second xdut.xcore.out$&j xdut.xcore.bot$k xdut.xcore.out$&j )
-    set first = ( $first xdut.xcore.xselect.gcp$k xdut.xcore.out$&j )
+    set first = ( $first xdut.gcp$k xdut.xcore.out$&j )
     set second = ( $second xdut.xcore.bot$k xdut.xcore.bot$k )
-    set first = ( $first xdut.xcore.xselect.gg$k xdut.xcore.xselect.gg$k xdut.xcore.bot$k )
+    set first = ( $first xdut.gg$k xdut.gg$k xdut.xcore.bot$k )
     set second = ( $second xdut.xcore.bot$k vss vss )
   end
 
   * the parked stage's output at three stages
   if $count = 3
-    set first = ( $first xdut.xcore.out4 )
+    set first = ( $first xdut.out4 )
     set second = ( $second vss )
   end
 

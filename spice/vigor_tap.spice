@@ -1,9 +1,12 @@
-* vigor_tap: rectifier core, reference, rail sensing, comparators and clamp
+* vigor_tap: rectifier core and its drivers, reference, rail sensing, comparators and clamp
 
 .subckt vigor_tap rf_p rf_n vrail vss por_n rail_good
 + en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4
 
-xcore rf_p rf_n vrail vss en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 rect_core
+xcore rf_p rf_n vrail vss out4
++ gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 rect_core
+xdrive en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 vrail vss out4
++ gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 stage_drive
 
 * reference and rail taps
 xref vrail vss vref nbias pbias ref_ok bias_ref

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATORS = {
     "rect_stage.py": ["rect_stage"],
     "stage_select.py": ["stage_select"],
+    "stage_drive.py": ["stage_drive"],
     "bias_ref.py": ["bias_ref"],
     "rail_sense.py": ["rail_sense"],
     "comparator.py": ["comparator"],
