@@ -30,6 +30,8 @@ module stage_search #(
         endcase
     endfunction
 
+    localparam logic [9:0] TAPS = {3'b000, 3'b000, 4'b1111};
+
     // Synchronise the release of reset
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -104,9 +106,22 @@ module stage_search #(
         end
     end
 
-    // Register the state, and break before make: for one cycle after a change of
-    // count only the switches that both counts share stay on. Otherwise a ground
-    // switch that turns on before its chain switch turns off shorts a tapped output.
+    // Add the new count's taps for one cycle before the chain and ground switches move.
+    // Every word that is held for a clock then leaves each stage in a chain to a tap,
+    // parked on vss, or between two taps. Dropping a tap or a chain switch for a clock
+    // instead lets a stage stack its open-circuit voltage above the rail.
+    logic [9:0] enables, target, enables_next;
+
+    assign enables = {en_c, en_g, en_s};
+    assign target  = switch_enables(count_next);
+
+    always_comb
+        if ((target & TAPS & ~enables) != '0)
+            enables_next = enables | (target & TAPS);
+        else
+            enables_next = target;
+
+    // Register the state
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             count              <= 3'd4;
@@ -119,7 +134,7 @@ module stage_search #(
             failed             <= failed_next;
             settled            <= settled_next;
             timer              <= timer_next;
-            {en_c, en_g, en_s} <= switch_enables(count) & switch_enables(count_next);
+            {en_c, en_g, en_s} <= enables_next;
         end
     end
 

@@ -61,17 +61,39 @@ module tb_stage_search;
         return {c4, c3, c2, g4, g3, g2, s4, s3, s2, s1};
     endfunction
 
-    // Expected enables: in the first cycle after a change of count only the switches
-    // that the old and the new count share, then those of the new count
+    localparam logic [9:0] TAPS = 10'b000_000_1111;
+
+    // Words that the stress testbench holds at 0 dBm: the four counts, and each change
+    // of count that the search makes with the new count's taps added to the old word
+    function automatic bit safe_word(input logic [9:0] word);
+        logic [9:0] held [9];
+        bit found;
+        held = '{table_enables(4), table_enables(4) | (table_enables(3) & TAPS),
+                 table_enables(4) | (table_enables(2) & TAPS), table_enables(3),
+                 table_enables(3) | (table_enables(4) & TAPS), table_enables(3) | (table_enables(2) & TAPS),
+                 table_enables(2), table_enables(2) | (table_enables(1) & TAPS), table_enables(1)};
+        found = 1'b0;
+        foreach (held[i])
+            if (word === held[i])
+                found = 1'b1;
+        return found;
+    endfunction
+
+    // Expected enables: for one cycle after a change of count the old word with the new
+    // count's taps added, where it lacked any, then the new count's word
     logic [2:0] last_stages = 3'd4;
+    logic [9:0] last_word = 10'b111_000_1000;
     logic [9:0] expected;
 
-    // Reset goes straight to four stages, with no break cycle
-    always @(negedge por_n)
+    // Reset goes straight to four stages
+    always @(negedge por_n) begin
         last_stages = 3'd4;
+        last_word = table_enables(4);
+    end
     always_comb
-        if (stages !== last_stages && last_stages >= 3'd1 && last_stages <= 3'd4)
-            expected = table_enables(last_stages) & table_enables(stages);
+        if (stages !== last_stages && last_stages >= 3'd1 && last_stages <= 3'd4
+                && (table_enables(stages) & TAPS & ~last_word) != '0)
+            expected = last_word | (table_enables(stages) & TAPS);
         else
             expected = table_enables(stages);
 
@@ -95,6 +117,8 @@ module tb_stage_search;
             return;
         if (stages < 3'd1 || stages > 3'd4) begin
             fail($sformatf("stage count out of range %s", where));
+        end else if (!safe_word({en_c, en_g, en_s})) begin
+            fail($sformatf("enables %b %b %b are no safe word %s", en_c, en_g, en_s, where));
         end else if ({en_c, en_g, en_s} !== expected) begin
             fail($sformatf("enables %b %b %b do not match the table %s", en_c, en_g, en_s, where));
         end else begin
@@ -105,12 +129,14 @@ module tb_stage_search;
     always @(negedge clk) begin
         cycle++;
         if (checking) begin
-            if (^{en_c, en_g, en_s, stages} === 1'bx || {en_c, en_g, en_s} !== expected)
+            if (^{en_c, en_g, en_s, stages} === 1'bx || {en_c, en_g, en_s} !== expected
+                    || !safe_word({en_c, en_g, en_s}))
                 check_outputs("");
             else
                 counts_seen[stages] = 1'b1;
         end
         last_stages = stages;
+        last_word = {en_c, en_g, en_s};
         if (cycle > WATCHDOG_CYCLES) begin
             $display("watchdog: the sequence did not end");
             $finish;
