@@ -4,9 +4,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all schematics netlists rtl fit plots test pytest signoff chain_typ clean
+.PHONY: all schematics netlists rtl fit plots test pytest signoff chain_typ layout layout_png clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -55,6 +55,21 @@ chain_typ: all
 plots:
 	python3 doc/plot_chain.py build/signoff/vigor_tap.sim.chain_typ/spec/chain_typ/tt/chain.dat doc/chain_typ.png \
 		"chain_typ at tt: cold start at -5 dBm, search to its settled count (schematic)"
+
+# rect_core, and the switches alone for the drops testbench, drawn by one Magic script
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/rect_core.gds build/layout/stage_select.gds
+	$(MAGIC) layout/rect_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@grep -E '^(rect_core|stage_select):' build/layout/magic.log || true
+	@test -s build/layout/rect_core.gds && test -s build/layout/stage_select.gds || \
+		{ cat build/layout/magic.log; echo "layout of rect_core failed"; exit 1; }
+
+# picture of the drawn core for the docs
+layout_png: layout
+	klayout -zz -rd gds=build/layout/rect_core.gds -rd png=doc/rect_core.png -r layout/png.py
 
 clean:
 	rm -rf build

@@ -6,27 +6,29 @@
 vgen gen vss sin(0 {sqrt(8*50*1e-3*pow(10, pin_dbm/10))} 915meg)
 rgen gen src 50
 
-* The network is matched at -12 dBm into four stages with the rail held at 1.25 V, tt.
-* A run there gave the core's differential admittance at 915 MHz as 0.145 mS + j0.599 mS
-* (0.80 V differential amplitude). The series arms cancel the reactance seen through the
-* pads and bond wires, which leaves 131 ohm with the arms' loss, and the balun's arms
-* are sqrt(50 x 131 ohm). Inductor losses are series resistors for a Q of 30.
-* At -12 dBm the generator then sees a 0.3% mismatch loss, and 75% of the available
-* power enters the core.
+* The network is matched at -12 dBm into four stages with the rail held at 1.25 V, tt,
+* on the extracted core. Runs there with a differential drive at 915 MHz gave the core's
+* admittance as 0.118, 0.150 and 0.187 mS at 0.80, 0.82 and 0.84 V differential amplitude,
+* each with 0.88 mS of susceptance. The network is set for 0.14 mS + j0.884 mS, near
+* 0.81 V, where the power that reaches the core is what that conductance takes.
+* The series arms cancel the reactance seen through the pads and bond wires, which
+* leaves 87 ohm with the arms' loss, and the balun's arms are sqrt(50 x 87 ohm).
+* Inductor losses are series resistors for a Q of 30, so 75% of the power that leaves
+* the balun enters the core.
 
 * lattice balun
-lbal_p src bal_p1 14.069n
-rbal_p bal_p1 bal_p 2.6961
-cbal_n src bal_n 2.1505p
-cbal_p bal_p vss 2.1505p
-lbal_n vss bal_n1 14.069n
-rbal_n bal_n1 bal_n 2.6961
+lbal_p src bal_p1 11.475n
+rbal_p bal_p1 bal_p 2.1991
+cbal_n src bal_n 2.6365p
+cbal_p bal_p vss 2.6365p
+lbal_n vss bal_n1 11.475n
+rbal_n bal_n1 bal_n 2.1991
 
 * L-match series arms, with the pads' capacitance as the shunt arm
-lmatch_p bal_p match_p1 70.97n
-rmatch_p match_p1 wire_p 13.600
-lmatch_n bal_n match_n1 70.97n
-rmatch_n match_n1 wire_n 13.600
+lmatch_p bal_p match_p1 57.07n
+rmatch_p match_p1 wire_p 10.937
+lmatch_n bal_n match_n1 57.07n
+rmatch_n match_n1 wire_n 10.937
 
 * bond wires and pads
 lwire_p wire_p pad_p 2n

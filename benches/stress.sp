@@ -1,4 +1,4 @@
-Device stress at 0 dBm, stage counts 1 to 4
+Device stress at 0 dBm, every enable word that the search issues
 
 .include $ROOT/spice/rect_core.spice
 .include $ROOT/spice/vigor_tap.spice
@@ -13,7 +13,7 @@ vground vss 0 0
 cstore vrail vss 30p
 isleep vrail vss 1u
 
-* enables at the rail or at ground, set by count
+* enables at the rail or at ground, set by word
 .param ec2=1 ec3=1 ec4=1 eg2=0 eg3=0 eg4=0 es1=0 es2=0 es3=0 es4=1
 een_c2 en_c2 vss vrail vss {ec2}
 een_c3 en_c3 vss vrail vss {ec3}
@@ -26,7 +26,7 @@ een_s2 en_s2 vss vrail vss {es2}
 een_s3 en_s3 vss vrail vss {es3}
 een_s4 en_s4 vss vrail vss {es4}
 
-* start levels of the stack, as fractions of the rail, set by count
+* start levels of the stack, as fractions of the rail, set by word
 .param vs=1.72 o1=0.25 o2=0.5 o3=0.75 o4=1 b2=0.25 b3=0.5 b4=0.75
 .ic v(vrail)={vs} v(xdut.xcore.out1)={o1*vs} v(xdut.xcore.out2)={o2*vs} v(xdut.xcore.out3)={o3*vs}
 + v(xdut.out4)={o4*vs} v(xdut.xcore.bot2)={b2*vs} v(xdut.xcore.bot3)={b3*vs} v(xdut.xcore.bot4)={b4*vs}
@@ -35,64 +35,56 @@ een_s4 en_s4 vss vrail vss {es4}
 .control
 let t_settled = 150n
 let vmax = 0
-let vgd = 0
-set vmax_names = ( vmax_n1_v vmax_n2_v vmax_n3_v vmax_n4_v )
-set rail_names = ( vrail_n1_v vrail_n2_v vrail_n3_v vrail_n4_v )
-set inner_a = ( xdut.xcore.xstage1.a xdut.xcore.xstage2.a xdut.xcore.xstage3.a xdut.xcore.xstage4.a )
-set inner_b = ( xdut.xcore.xstage1.b xdut.xcore.xstage2.b xdut.xcore.xstage3.b xdut.xcore.xstage4.b )
 
-foreach count 4 3 2 1
+* the four counts, and each count with the taps of the next count added
+set words = ( n4 n4to3 n4to2 n3 n3to4 n3to2 n2 n2to1 n1 )
+set vmax_names = ( vmax_n4_v vmax_n4to3_v vmax_n4to2_v vmax_n3_v vmax_n3to4_v vmax_n3to2_v vmax_n2_v vmax_n2to1_v vmax_n1_v )
+set rail_names = ( vrail_n4_v vrail_n4to3_v vrail_n4to2_v vrail_n3_v vrail_n3to4_v vrail_n3to2_v vrail_n2_v vrail_n2to1_v vrail_n1_v )
+set c2 = ( 1 1 1 1 1 1 1 1 0 )
+set c3 = ( 1 1 1 1 1 1 0 0 0 )
+set c4 = ( 1 1 1 0 0 0 1 1 0 )
+set g2 = ( 0 0 0 0 0 0 0 0 1 )
+set g3 = ( 0 0 0 0 0 0 1 1 1 )
+set g4 = ( 0 0 0 1 1 1 0 0 1 )
+set s1 = ( 0 0 0 0 0 0 0 1 1 )
+set s2 = ( 0 0 1 0 0 1 1 1 1 )
+set s3 = ( 0 1 0 1 1 1 0 1 1 )
+set s4 = ( 1 1 1 0 1 1 1 1 1 )
+set f1 = ( 0.25 0.3333 0.5 0.3333 0.3333 0.5 0.5 1 1 )
+set f2 = ( 0.5 0.6667 1 0.6667 0.6667 1 1 1 1 )
+set f3 = ( 0.75 1 1 1 1 1 0.5 1 1 )
+set f4 = ( 1 1 1 0.3333 1 1 1 1 1 )
+set fb2 = ( 0.25 0.3333 0.5 0.3333 0.3333 0.5 0.5 1 0 )
+set fb3 = ( 0.5 0.6667 1 0.6667 0.6667 1 0 0 0 )
+set fb4 = ( 0.75 1 1 0 0 0 0.5 1 0 )
 
-  * enables and start levels by the stage-select table
-  if $count = 3
-    alterparam ec4=0
-    alterparam eg4=1
-    alterparam es3=1
-    alterparam es4=0
-    alterparam o1=0.3333
-    alterparam o2=0.6667
-    alterparam o3=1
-    alterparam o4=0.3333
-    alterparam b2=0.3333
-    alterparam b3=0.6667
-    alterparam b4=0
-  end
-  if $count = 2
-    alterparam ec3=0
-    alterparam ec4=1
-    alterparam eg3=1
-    alterparam eg4=0
-    alterparam es2=1
-    alterparam es3=0
-    alterparam es4=1
-    alterparam o1=0.5
-    alterparam o2=1
-    alterparam o3=0.5
-    alterparam o4=1
-    alterparam b2=0.5
-    alterparam b3=0
-    alterparam b4=0.5
-  end
-  if $count = 1
-    alterparam ec2=0
-    alterparam ec4=0
-    alterparam eg2=1
-    alterparam eg4=1
-    alterparam es1=1
-    alterparam es3=1
-    alterparam o1=1
-    alterparam o3=1
-    alterparam b2=0
-    alterparam b4=0
-  end
+set outs = ( xdut.xcore.out1 xdut.xcore.out2 xdut.xcore.out3 xdut.out4 )
+
+let w = 1
+while w <= $#words
+
+  * set the word and the start levels
+  alterparam ec2=$c2[$&w]
+  alterparam ec3=$c3[$&w]
+  alterparam ec4=$c4[$&w]
+  alterparam eg2=$g2[$&w]
+  alterparam eg3=$g3[$&w]
+  alterparam eg4=$g4[$&w]
+  alterparam es1=$s1[$&w]
+  alterparam es2=$s2[$&w]
+  alterparam es3=$s3[$&w]
+  alterparam es4=$s4[$&w]
+  alterparam o1=$f1[$&w]
+  alterparam o2=$f2[$&w]
+  alterparam o3=$f3[$&w]
+  alterparam o4=$f4[$&w]
+  alterparam b2=$fb2[$&w]
+  alterparam b3=$fb3[$&w]
+  alterparam b4=$fb4[$&w]
   reset
   save vrail vss xdut.xcore.out1 xdut.xcore.out2 xdut.xcore.out3 xdut.out4 xdut.xcore.bot2
-  save xdut.xcore.bot3 xdut.xcore.bot4 xdut.gs1 xdut.gs2
-  save xdut.gs3 xdut.gs4 xdut.gcn2 xdut.gcn3
-  save xdut.gcn4 xdut.gcp2 xdut.gcp3
-  save xdut.gcp4 xdut.gg2 xdut.gg3 xdut.gg4
-  save xdut.xcore.xstage1.a xdut.xcore.xstage1.b xdut.xcore.xstage2.a xdut.xcore.xstage2.b
-  save xdut.xcore.xstage3.a xdut.xcore.xstage3.b xdut.xcore.xstage4.a xdut.xcore.xstage4.b
+  save xdut.xcore.bot3 xdut.xcore.bot4 xdut.gs1 xdut.gs2 xdut.gs3 xdut.gs4
+  save xdut.gcn2 xdut.gcn3 xdut.gcn4 xdut.gcp2 xdut.gcp3 xdut.gcp4 xdut.gg2 xdut.gg3 xdut.gg4
   run
   rusage trantime tranpoints traniter
   linearize
@@ -102,7 +94,6 @@ foreach count 4 3 2 1
   * node pairs across every switch: taps, chain and ground
   set first = ( vrail )
   set second = ( vss )
-  set outs = ( xdut.xcore.out1 xdut.xcore.out2 xdut.xcore.out3 xdut.out4 )
   foreach k 1 2 3 4
     set first = ( $first xdut.gs$k xdut.gs$k $outs[$k] )
     set second = ( $second $outs[$k] vrail vrail )
@@ -117,11 +108,9 @@ foreach count 4 3 2 1
     set second = ( $second xdut.xcore.bot$k vss vss )
   end
 
-  * the parked stage's output at three stages
-  if $count = 3
-    set first = ( $first xdut.out4 )
-    set second = ( $second vss )
-  end
+  * every stage output against ground, parked or not
+  set first = ( $first $outs )
+  set second = ( $second vss vss vss vss )
 
   let worst = 0
   let n = 1
@@ -134,35 +123,19 @@ foreach count 4 3 2 1
     end
     let n = n + 1
   end
-  set name = $vmax_names[$count]
+  set name = $vmax_names[$&w]
   echo "$name = $&worst"
   if worst > vmax
     let vmax = worst
   end
 
-  * peak gate-drain voltage of the active stages' rectifying devices
-  let active = 4
-  if $count = 3
-    let active = 3
-  end
-  let m = 1
-  while m <= active
-    set p = $inner_a[$&m]
-    set q = $inner_b[$&m]
-    let d = vecmax(abs(v($p) - v($q))[i1,i2])
-    if d > vgd
-      let vgd = d
-    end
-    let m = m + 1
-  end
-
   let rail = mean(v(vrail)[i1,i2])
-  set name = $rail_names[$count]
+  set name = $rail_names[$&w]
   echo "$name = $&rail"
   destroy all
+  let w = w + 1
 end
 
 echo "vmax_v = $&vmax"
-echo "vgd_max_v = $&vgd"
 .endc
 .end

@@ -37,14 +37,18 @@ class Sheet:
     def text(self, x, y, text, size=0.2):
         self.lines.append(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def mos(self, kind, name, x, y, w, l, d, g, s, b, note=None):
+    def mos(self, kind, name, x, y, w, l, d, g, s, b, note=None, nf=1):
         polarity, model = KINDS[kind]
-        area = number(w * 0.29)
-        perimeter = number(2 * (w + 0.29))
+        finger = w / nf
+        drains = max(nf // 2, 1)
+        sources = nf // 2 + 1 if nf > 1 else 1
+        drain_area, source_area = number(drains * finger * 0.29), number(sources * finger * 0.29)
+        drain_perimeter = number(drains * 2 * (finger + 0.29))
+        source_perimeter = number(sources * 2 * (finger + 0.29))
         squares = number(0.29 / w)
         self.lines.append(
-            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={number(w)} L={number(l)} nf=1 mult=1 "
-            f"ad={area} as={area} pd={perimeter} ps={perimeter} nrd={squares} nrs={squares} "
+            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={number(w)} L={number(l)} nf={nf} mult=1 "
+            f"ad={drain_area} as={source_area} pd={drain_perimeter} ps={source_perimeter} nrd={squares} nrs={squares} "
             f"sa=0 sb=0 sd=0 model={model} spiceprefix=X}}")
         for pin, net in (("D", d), ("G", g), ("S", s), ("B", b)):
             dx, dy = PINS[polarity][pin]
