@@ -13,9 +13,9 @@ PORTS = ["en_c2", "en_c3", "en_c4", "en_g2", "en_g3", "en_g4", "en_s1", "en_s2",
          "gs1", "gs2", "gs3", "gs4", "gcn2", "gcn3", "gcn4", "gcp2", "gcp3", "gcp4", "gg2", "gg3", "gg4"]
 
 
-def inverter(s, name, x, y, inp, out, supply="vrail", note=None):
-    s.mos("pl", name + "P", x, y - 60, WDP, LDP, out, inp, supply, supply)
-    s.mos("n", name + "N", x, y + 60, WDN, LDN, out, inp, "vss", "vss")
+def inverter(s, name, x, y, inp, out, supply="vrail", note=None, up=(WDP, LDP), down=(WDN, LDN)):
+    s.mos("pl", name + "P", x, y - 60, up[0], up[1], out, inp, supply, supply)
+    s.mos("n", name + "N", x, y + 60, down[0], down[1], out, inp, "vss", "vss")
     if note:
         s.text(x + 60, y - 160, note)
 
@@ -60,16 +60,20 @@ def main(folder):
     s.text(0, 900, "Chain switch drivers", 0.3)
     for k in range(2, 5):
         x = 100 + 800 * (k - 2)
-        inverter(s, f"MIC{k}", x, 1050, f"en_c{k}", f"gcp{k}")
-        inverter(s, f"MIN{k}", x + 300, 1050, f"gcp{k}", f"gcn{k}", "vhigh",
-                 "On vhigh, so that the nfet side conducts high in the stack during a cold start" if k == 2 else None)
+        inverter(s, f"MIC{k}", x, 1050, f"en_c{k}", f"gcp{k}", up=(4, 0.35),
+                 note="Strong pull-up, so that the chain switch turns off within about 2 ns, well before a ground switch of the next count turns on"
+                 if k == 2 else None)
+        inverter(s, f"MIN{k}", x + 300, 1050, f"gcp{k}", f"gcn{k}", "vhigh", down=(1, 0.15),
+                 note="On vhigh, so that the nfet side conducts high in the stack during a cold start" if k == 2 else None)
 
     # ground switch drivers
     s.text(2600, 900, "Ground switch drivers", 0.3)
     for k in range(2, 5):
         x = 2600 + 600 * (k - 2)
         inverter(s, f"MIG{k}", x, 1050, f"en_g{k}", f"ggb{k}")
-        inverter(s, f"MJG{k}", x + 300, 1050, f"ggb{k}", f"gg{k}")
+        inverter(s, f"MJG{k}", x + 300, 1050, f"ggb{k}", f"gg{k}", up=(0.42, 4), down=(1, 0.15),
+                 note="Weak, long pull-up and strong pull-down: the ground switch turns on over about 20 ns and off within 1 ns, "
+                 "so it never conducts together with the chain switch above it" if k == 2 else None)
 
     s.write(Path(folder) / "stage_drive.sch")
     print("stage_drive.py: wrote stage_drive.sch")
