@@ -4,7 +4,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all schematics netlists rtl fit plots test pytest signoff chain_typ layout layout_png clean
+.PHONY: all schematics netlists rtl fit plots test pytest signoff chain_typ layout layout_png crossings clean
 
 all: netlists rtl layout
 
@@ -70,6 +70,20 @@ layout:
 # picture of the drawn core for the docs
 layout_png: layout
 	klayout -zz -rd gds=build/layout/rect_core.gds -rd png=doc/rect_core.png -r layout/png.py
+
+# each block's shortest testbench at the crossings of the specified ranges, one corner a job
+CROSSINGS := ss_cold_low_rc ff_hot_high_rc ss_hot ff_cold
+CROSSING_BENCHES := pce irail10 drops refstart thresholds clampiv clampstab iq
+
+crossings: all
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		( for bench in $(CROSSING_BENCHES); do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner/$$bench \
+				> build/crossings/$$corner.$$bench.log 2>&1 || { echo "crossings: $$bench at $$corner failed"; touch build/crossings/failed; }; \
+			grep "^$$bench " build/crossings/$$corner.$$bench.log; \
+		done ) & \
+	done; wait; test ! -e build/crossings/failed
 
 clean:
 	rm -rf build

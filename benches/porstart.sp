@@ -1,7 +1,7 @@
 porstart: power-on reset release from 0 V on 10 pF at -5 dBm
 
 * the whole chain on 10 pF, with the microcontroller asleep for the whole run
-.param clk_period=50n cstore=10p burst_start=1 burst_width=0.2u burst_period=2
+.param clk_period=50n cstore=10p burst_start=1 burst_width=0.3u burst_current=50u burst_period=2
 
 .include $ROOT/benches/whole_chain.inc
 

@@ -13,6 +13,12 @@ Each design failure met while the first cut was built, with its cause and its fi
 | With no supply, the gate capacitance of the large C pfets and S4 pulled their gates up to the rail plus 0.3 V, so the stack stayed open and bot2 fell to -0.37 V. | The drivers had no supply to hold those gates low. | A no-supply detector holds the gates that must be low while out4 is above the rail by an lvt threshold. |
 | A cold start on a large store stalled with the rail near 0.65 V and the four stages in parallel (`chain` at tt). | The drivers of S1 to S3 and of the nfet side of C2 to C4 ran from the lagging rail, so S1 to S3 were half on and the chain switches off. The weak pulls toward out4 need out4 a full pfet threshold above the rail and never engaged. | The last driver stage of those six gates runs from vhigh, the higher of the rail and out4. An lvt pfet gated by S4's own gate passes out4 to vhigh during a cold start. The drivers and rail_inv use lvt pull-ups. |
 | A planted fault that ties the gate of the nfet M1 to its own side moved PCE at tt from 38.5% to 31.4% only, and irail10 not at all. | The diode-connected lvt nfet still rectifies well. | The planted fault ties the gate of the pfet M3 instead, which takes PCE to 16.3% at ss_cold. |
+| A change of count left the stack with no tap for a whole clock. At tt, 0 dBm, on 100 nF at 1.74 V, holding C2 and C3 alone took out3 to 2.42 V and out4 to 2.33 V within 1 us (a scratch deck of the 4-to-3 break word, `signoff sim` at tt). | The break-before-make cycle kept only the switches that both counts share, and no shared set connects every stage to a tap. | The search now adds the new count's taps for one cycle and then issues the new count's word. Every held word leaves each stage in a chain to a tap, parked on vss, or between two taps. `stress` holds all nine words that the search issues, and the directed bench fails on any other word. |
+| With the old break cycle gone, the change from two stages to one dropped the 150 pF chain store by 206 mV within 40 ns at tt (a scratch deck of the change at -5 dBm, rail at 1.6 V). | The ground switch driver turned G2 on in about 1 ns, while the chain switch driver took about 8 ns to turn the 200 um pfet of C2 off, so out1, tapped to the rail, was shorted to vss through C2 and G2. | The chain switch driver has a 4 um pull-up and a 1 um pull-down on the nfet side, so C turns off within about 2 ns, and the ground switch driver has a 0.42/4 um pull-up, so G turns on over about 20 ns. The same change then costs 32 to 38 mV at tt, ss_cold and ff_hot, most of it the charge of the stages' storage capacitors, which move by a whole rail. |
+| The drawn core could not be compared with its schematic. | The schematics carried ideal capacitors for the deep n-well junctions, which LVS refuses. | The junction capacitors left the leaf schematics. Magic extracts each deep n-well as a plain capacitor (0.12 fF/um2, to the substrate and to the wells inside it) and emits no diode, so the extracted core carries the junctions and the kit's diode models never load the operating point. The schematic of rect_core now carries no wire loads, and `--schematic` runs are made without them. |
+| The layout broke via1 enclosure on the finger stripes (1312 errors), tap insets on the mirrored half, capm.11 at the storage capacitor and two metal2 notches. | Vias on 0.23 um metal1 stripes, reversed coordinates on the mirrored half, via landings 1.24 um from a MIM, and vias beside a drain bar. | Metal1 pads of 0.26 x 0.44 um under each via, ordered coordinates in the tap procedure, the capacitors raised by 1.5 um, and each via on its own comb bar. |
+| The extracted core gave 31.6 / 25.1 / 36.7 % PCE (tt, ss_cold, ff_hot) and 13.5 uA into 1.2 V at -10 dBm at tt, against 25.4 uA on the schematic. | Each RF pin carries about 55 fF to the substrate, mostly the coupling capacitors' bottom plates, against the 20 fF that the match was set for. Without those capacitors the extracted irail10 run gave 21.8 uA. | The bottom plates stay on the RF side, where the source drives them rather than the stages' inner nodes, and the L-match and balun were set again for the extracted core's admittance at -12 dBm (0.14 mS + j0.884 mS). irail10 then reads 24.7 uA and PCE 37.9 % at tt on the extracted core. |
+| The planted fault that ties M3's gate to its own side no longer moved pce. | pce now simulates the extracted core, which the schematic patch does not reach. With both gates of one half tied, PCE at ss_cold read 22.3 %, still above 20 %. | The patch ties M3's gate to node a in the schematic and in the layout script alike, so the views still match in LVS and the extracted core reads 17.7 % at ss_cold. |
 
 ## Reference, comparators, divider and clamp
 
