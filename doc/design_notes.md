@@ -57,3 +57,15 @@ Each design failure met while the first cut was built, with its cause and its fi
 ## Open misses
 
 `refstart` misses its 1.0 us limit at tt and ss_cold. The attempts so far are the start-up changes above (a start-up that also waits for the reference's inner node, and injection into nbias), which took tt from several microseconds to 1.58 us, and the faster comparator, after which tt reads 1.14 us and ss_cold 2.80 us (ff_hot 0.36 us). At tt the comparators' switching disturbs vref for about 1 us after the ramp. At ss_cold the loop current is low, so the nodes charge slowly. The row is on the pending list with these figures.
+
+### Clamp knee over temperature
+
+The clamp in the design keeps its knee drift of about +1.7 mV/K. `clampiv` reads 1.819 V with 0.6 mA at ss_cold and 70 C and 1.66 uA at 1.45 V at ff_hot and 0 C, and `stress` reads 1.881 V at ss_cold and 70 C, so stress_0dbm, clamp_knee, clamp_leakage and their mismatch twins are on the pending list. The redesign below met every DC figure and was not taken, because it stalls the cold start.
+
+| attempt | what it gave |
+|---|---|
+| A trigger of one regular pfet diode and two short lvt diodes over a PTAT lvt pull-down and a native pull-down at zero drive, a doubler of two long native diodes that moves the transconductor's gate 2.6 times as fast as the trigger, feed-forward MIMs of 36 x 36 and 14 x 14 um on the doubler output, and a pbias pair of native over lvt (2/10 um each). | Drift about -0.4 mV/K. At tt, ss_cold and ff_hot, each at 0 and 70 C, 1.673 to 1.706 V at 0.6 mA and at most 0.54 uA at 1.45 V, and every one of 30 mismatch samples inside both limits (sigma 7 mV). `clampstab` 51 to 55 deg on 10 pF, iq 606 nA at tt. The doubler output keeps about 3 pF that nA-level diodes drain below the knee, and at ss_cold pbias takes about 10 us to rise, so `chain` stalls with the rail at 1.04 V at ss_cold (no step down) and 1.125 V at tt, and `porstart` peaks at 1.94 V at ff_hot. |
+| The same with a ramp-following hold capacitor and a 0.42/2 um native pull-up, then a 2/1 um native with a 128/0.5 um hold device and a smaller capacitor, then no ramp capacitor with a 4/1 um native. | The stall was unchanged in each. The last dropped the 10 pF margin at 10 uA and 70 C to 42.1 deg. |
+| A hold pull-up mirrored from pbias (about 15 nA at tt), with and without its capacitor, and the feed-forward capacitor moved from the rail to the trigger node. | With the capacitor the rail peaked at 2.03 to 2.09 V during the ramp. Without it the hold cleared the doubler 3 us after a 600 uA phase at tt, but the 10 pF loop went unstable at ss_cold and the cold start still stalled before pbias rose. Moving the capacitor moved the stored charge to the trigger node and cut the margin to 18 to 23 deg. |
+
+A faster start of pbias at ss_cold, and a hold that is decided by a current far above the trigger's nA foot, are the changes left to try.
