@@ -36,11 +36,11 @@ The plan was reviewed before design work began, by reading and recomputing its b
      - A plain diode-stack knee moves by about 0.4 V between ss_cold and ff_hot, more than the 0.3 V window between the leakage and the rating limits, and 0.6 mA through a tap switch lifts out3 over 1.8 V.
      - serious
      - A PTAT pull-down from bias_ref nulls the trigger's temperature coefficient. The clamp leaks at most 1 uA at 1.45 V at ff_hot and holds 1.75 V with 0.6 mA at ss_cold. Switch drops stay within 50 mV at 0.6 mA.
-     - ``clampiv`` at every corner (current at 1.2, 1.35, 1.45, 1.5 and 1.8 V, rows clamp_knee and clamp_leakage), ``stress`` at counts 1 to 4
+     - ``clampiv`` at every corner (current at 1.2, 1.35, 1.45, 1.5 and 1.8 V, rows clamp_knee and clamp_leakage, B2), ``stress`` at every enable word that the search issues (B1)
    * - R6
      - 50 us of 915 MHz RF through the whole chain takes 9 to 53 minutes a corner.
      - serious
-     - ``chain`` runs a cold start and the first step down (at most 12 us of RF) at every corner, and ``chain_typ`` runs the search to its settled count at tt (at most 25 us), with short timers, a scaled store and bursts of at least three comparator delays.
+     - ``chain`` runs a cold start and the first step down (at most 12 us of RF) at every corner, and ``chain_typ`` runs the search to its settled count at tt (at most 25 us), with short timers, a scaled store and bursts of at least one comparator delay that droop the store by 100 mV (B6).
      - time steps and CPU of every bench run, printed in the CI log after the sign-off
    * - R7
      - Reading the corner's vdd as the held rail would measure iq at 1.5 V and irail10 at 1.8 V.
@@ -61,4 +61,46 @@ The plan was reviewed before design work began, by reading and recomputing its b
      - The POR error budget of 85 mV at 1.10 V scales to 104 mV at 1.35 V, where rail-good has only 50 mV above its 1.30 V floor.
      - serious
      - The shared reference, divider and comparator are budgeted from rail-good: at most 50 mV low at 1.35 V, corners and mismatch together.
-     - ``thresholds`` at every corner and in the 30-sample mismatch run. Corners and mismatch together still exceed the budget at ss_cold and ff_hot, so both mismatch rows are on the pending list.
+     - ``thresholds`` at every corner and in the 30-sample mismatch runs at tt, ss_cold and ff_hot. After the B3 fix the lowest rail-good falling threshold in those runs is 1.334 V at ss_cold, 16 mV below 1.35 V.
+
+The first cut, with every block in transistors, was then read as a designer reads it at a review, and short runs settled the doubtful cases. These findings are B1 to B6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - For one clock after a change of count the search enabled only the switches that both counts share. At tt, 0 dBm, on 100 nF at 1.74 V, the 4-to-3 break word (C2 and C3 alone) took out3 to 2.42 V and out4 to 2.33 V.
+     - fatal
+     - A change of count first adds the new count's taps for one cycle, then issues the new count's word, so every word held for a clock leaves each stage in a chain to a tap, parked on vss, or between two taps. The chain switch drivers turn off within about 2 ns and the ground switch drivers turn on over about 20 ns, so the swap shorts no tapped output.
+     - ``stress`` holds the nine words that the search issues at 0 dBm at every corner and at 0 and 70 C (row stress_0dbm), and ``rtl`` fails on any issued word outside those nine. ``chain`` covers the changes at -5 dBm.
+   * - B2
+     - The clamp's knee rises about 1.7 mV/K. ``stress`` at ss, 70 C read 1.883 V, and ``clampiv`` at ff, 0 C leaked 1.66 uA at 1.45 V.
+     - serious
+     - Open. A redesign that nulls the drift met every DC figure in mismatch at both temperature ends, but stalls the cold start (doc/design_notes.md).
+     - rows clamp_knee and clamp_leakage at every corner at 0 and 70 C, their 30-sample twins, and stress_0dbm at 0 and 70 C, all on the pending list with their figures
+   * - B3
+     - The threshold spreads under mismatch were about twice their budget: POR sigma 20.9 mV at tt and 1.205 V at ff_hot, rail-good sigma 20 mV with samples at 1.294 and 1.456 V.
+     - serious
+     - Larger natives in the vref pair (2 x 40 um2) and in the comparator pair (one 4.2/7.6 um two-finger device a side), a POR divider of five and seven 1.7/6 um lvt units that re-centres the POR near 1.1 V, a rail-good divider of 30/4 um units, and small MIMs on both taps. The 30-sample runs then read the POR rising within 1.071 to 1.131 V and rail-good falling within 1.334 to 1.422 V over tt, ss_cold and ff_hot (doc/design_notes.md).
+     - ``thresholds`` at every corner and in the 30-sample runs at tt, ss_cold and ff_hot (rows por_threshold_mismatch and rail_good_threshold_mismatch)
+   * - B4
+     - The leaf schematics are net-label grids typed out by a sheet writer, with no wires and no symbols.
+     - serious for the views
+     - Not done yet. The drivers, vhigh and the no-supply detector moved into a leaf of their own, stage_drive, so that the drawn core holds only stages and switches.
+     - listed as schematic_sheets in signoff/pending
+   * - B5
+     - The stage fit gives k = 4.74 and eta = 9.75, far from their physical meaning.
+     - serious for the model
+     - Not done yet. It comes with the averaged model.
+     - listed with the model in signoff/pending
+   * - B6
+     - A 100 uA burst lasting three comparator delays droops the 150 pF chain store by 400 mV.
+     - minor
+     - The chain bursts last 0.3 us, longer than the rail-good comparator's delay, at 50 uA, so each droops the 150 pF store by 100 mV, as a 1 ms burst of 100 uA droops 1 uF.
+     - ``chain`` at every corner and ``chain_typ`` at tt (rows function, function_search and function_typ)

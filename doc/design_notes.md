@@ -34,6 +34,8 @@ Each design failure met while the first cut was built, with its cause and its fi
 | The kit's p-well to deep n-well diode held an inner node at 0.38 V with no supply and chattered. | The same series-resistance problem as in the rectifier. | Those diodes are left out of rail_sense and the clamp, so their p-wells carry no modelled junction to the deep n-well. |
 | At ss_cold the start-up NAND and the NOR pull-ups barely conducted on a 1 V rail. | Regular pfets have about 1 V of threshold at ss_cold. | lvt pull-ups. |
 | nbias slewed for about 3 us after start. | It carries the gates of six tail devices. | The start-up branch also charges nbias. |
+| `refstart` settled 1.14 us after the ramp at tt and 2.80 us at ss_cold (limit 1.0 us). | At ss_cold the pg pull's two 0.42/16 um limiters let the loop crawl up only after av, and the 0.84/2 um NMOS units and six tail gates on nbias charged slowly at a few tens of nA. At tt start fell, rose again on the rail ramp and overdrove the loop, and the comparators' switching disturbed vref. | The pg limiters are 0.42/3 um, so the loop comes up before av. Every NMOS unit of the loop and of nbias, and the comparator tails, is 0.42/1 um, the same W/L at a quarter of the gate. The running detector sinks an eighth unit (0.42/4 um), so it still reads the smaller units as running. A 9 fF MIM couples apn up with the rail ramp, so lp cannot release start before the av detector has seen the loop. `refstart` then reads 0.419 us at tt, 0.845 us at ss_cold and 0.441 us at ff_hot. |
+| The 30-sample threshold runs spread about twice their budget: POR sigma 20.9 mV at tt and a sample at 1.205 V at ff_hot, rail-good sigma 20 mV with samples at 1.294 V (ss_cold) and 1.456 V (ff_hot). | The vref pair (2 x 8 um2 of native) gave about 1.5 mV of offset, the comparator pair of four 4 um2 natives about 3 mV, the POR divider's units were small and the POR sat high in the window. | vref: natives of 2 x 40 um2 over regular halves of 2.05/2.5 um, which drift under 0.3 mV over 0 to 70 C and move 5 mV from ss to ff. Comparator: one two-finger 4.2/7.6 um native a side, with the hysteresis stack made of fingers of the pair, and the second stage's lvt pull-up at L = 2 um, since L = 1 um moved both thresholds by 6 mV at the tap at ff_hot. POR divider: lvt units of 1.7/6 um, five at the bottom and seven per upper position, which sets the tap 0.75 nUt ln(7/5) above a quarter of the rail and brings the POR down to about 1.1 V. Rail-good divider: nl 30/4 um units (about 0.5 mV of mismatch at 7 nA). A 12 fF MIM from the POR tap to vss holds the tap to its ratio on a fast edge (9% above it without), and 10 fF from the rail-good tap to the rail speeds its edge; more than 15 fF on the POR tap delayed the POR at ss_cold. The 30-sample runs (`signoff sim signoff/vigor_tap.toml thresholds --corner C --samples 30`, schematic) then read the POR rising at 1.080 to 1.114 V at tt, 1.071 to 1.109 V at ss_cold (sigma 10.4 mV) and 1.093 to 1.131 V at ff_hot (sigma 9.2 mV), and rail-good falling at 1.348 to 1.406 V at tt, 1.334 to 1.400 V at ss_cold (sigma 15.3 mV) and 1.370 to 1.422 V at ff_hot (sigma 11.5 mV). `iq` reads 640.6 nA at tt. |
 
 ## Search logic
 
@@ -56,11 +58,9 @@ Each design failure met while the first cut was built, with its cause and its fi
 
 ## Open misses
 
-`refstart` misses its 1.0 us limit at tt and ss_cold. The attempts so far are the start-up changes above (a start-up that also waits for the reference's inner node, and injection into nbias), which took tt from several microseconds to 1.58 us, and the faster comparator, after which tt reads 1.14 us and ss_cold 2.80 us (ff_hot 0.36 us). At tt the comparators' switching disturbs vref for about 1 us after the ramp. At ss_cold the loop current is low, so the nodes charge slowly. The row is on the pending list with these figures.
-
 ### Clamp knee over temperature
 
-The clamp in the design keeps its knee drift of about +1.7 mV/K. `clampiv` reads 1.819 V with 0.6 mA at ss_cold and 70 C and 1.66 uA at 1.45 V at ff_hot and 0 C, and `stress` reads 1.881 V at ss_cold and 70 C, so stress_0dbm, clamp_knee, clamp_leakage and their mismatch twins are on the pending list. The redesign below met every DC figure and was not taken, because it stalls the cold start.
+The clamp in the design keeps its knee drift of about +1.7 mV/K. `clampiv` reads 1.821 V with 0.6 mA at ss_cold and 70 C and 1.62 uA at 1.45 V at ff_hot and 0 C, and `stress` reads 1.886 V at ss_cold and 70 C and 1.826 V at tt and 70 C (runs of `signoff sim signoff/vigor_tap.toml BENCH --corner C` after the reference redesign), so stress_0dbm, clamp_knee, clamp_leakage and their mismatch twins are on the pending list. The redesign below met every DC figure and was not taken, because it stalls the cold start.
 
 | attempt | what it gave |
 |---|---|
@@ -69,3 +69,7 @@ The clamp in the design keeps its knee drift of about +1.7 mV/K. `clampiv` reads
 | A hold pull-up mirrored from pbias (about 15 nA at tt), with and without its capacitor, and the feed-forward capacitor moved from the rail to the trigger node. | With the capacitor the rail peaked at 2.03 to 2.09 V during the ramp. Without it the hold cleared the doubler 3 us after a 600 uA phase at tt, but the 10 pF loop went unstable at ss_cold and the cold start still stalled before pbias rose. Moving the capacitor moved the stored charge to the trigger node and cut the margin to 18 to 23 deg. |
 
 A faster start of pbias at ss_cold, and a hold that is decided by a current far above the trigger's nA foot, are the changes left to try.
+
+### Stress at 0 C depends on the start level
+
+At 0 C, `stress` reads a rail of 0.98 to 1.49 V over the nine words and at most 1.52 V (ss_cold), well below the rail that the clamp would hold. Scratch copies of the bench's run deck, one word each, show why (tt and 0 C, four stages, 0 dBm on 30 pF). Started at 1.72 V, the rail falls to 1.31 V within 100 ns and climbs 10 mV in the next 300 ns. Started at 1.66 V, it falls to 1.52 V. Started at 1.60 V, it rises to 1.658 V and reads 1.643 V after 800 ns. The clamp's inner nodes start at the operating point of the start level, above the 0 C knee for the first two, and move at nA currents, so the clamp shunts far more than its DC current for microseconds, and a 400 ns run on 30 pF does not reach the settled rail. At 70 C the same effect runs the other way: started at 1.60 V, the rail overshoots to 2.02 V at ss_cold (1.96 V at tt) and is still falling at 1.796 V after 800 ns. The 0 C figures of `stress` therefore understate, and the 70 C figures include part of an overshoot. A settled figure needs either runs of several microseconds a word, which the CI budget does not hold for nine words at six corners, or the rectifier's current at 0 dBm crossed with the clamp's DC curve, which comes with the averaged model. Both stay open with stress_0dbm on the pending list. The scratch runs with a 1.60 V start, which approach the settled rail from below at 0 C, read at most 1.79 V on any stage output from 300 to 800 ns at ss_cold and 0 C with two stages.
