@@ -37,9 +37,10 @@ fit: build/xschem/rect_stage.spice
 pytest:
 	python3 -m pytest -q tests
 
-# every check of the sign-off, then the open items and the run times of each bench
+# the drawn core's DRC, LVS and extraction, every check of the sign-off, then the open items and the run times of each bench
 signoff: all
-	@status=0; signoff run signoff/vigor_tap.toml || status=$$?; \
+	@status=0; signoff run signoff/rect_core.toml || status=$$?; \
+	signoff run signoff/vigor_tap.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== time steps and CPU of each bench run"; \
 	bash benches/run_times.sh build/signoff/vigor_tap/spec || status=1; \
@@ -54,7 +55,7 @@ chain_typ: all
 # datasheet plot of the last chain_typ run (needs requirements-doc.txt)
 plots:
 	python3 doc/plot_chain.py build/signoff/vigor_tap.sim.chain_typ/spec/chain_typ/tt/chain.dat doc/chain_typ.png \
-		"chain_typ at tt: cold start at -5 dBm, search to its settled count (schematic)"
+		"chain_typ at tt: cold start at -5 dBm, search to its settled count (extracted core)"
 
 # rect_core, and the switches alone for the drops testbench, drawn by one Magic script
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
