@@ -21,44 +21,44 @@ rect_core, the four stages and the stage-select switches, is drawn in Magic by `
 
 Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENCH --corner CORNER`, at tt (27 C), ss_cold (0 C) and ff_hot (70 C), with the sources of this revision. Where a row runs at both temperature ends, the worse end is given. The mismatch figures are 30 fixed-seed samples of the same command. `make test` runs the same benches in the sign-off, which judges every row; the CI log prints its figures.
 
-| row | limit | tt | ss_cold | ff_hot | bench | status |
-|---|---|---|---|---|---|---|
-| PCE, -5 dBm into 20 kohm, four stages, extracted core | at least 20% | 37.9% | 33.2% | 41.9% | pce | met |
-| current into 1.2 V at -10 dBm | at least 2.6 uA | 24.7 uA | 22.0 uA | 26.1 uA | irail10 | met |
-| POR release from 0 V on 10 pF at -5 dBm | at most 2 us | 0.34 us | 0.44 us | 0.33 us | porstart | met |
-| POR rising threshold | 1.0 to 1.2 V | 1.091 V | 1.084 V | 1.103 V | thresholds | met |
-| POR rising threshold, 30 samples | 1.0 to 1.2 V | 1.080 to 1.114 V | 1.071 to 1.109 V | 1.093 to 1.131 V | thresholds | met |
-| rail-good falling threshold | 1.30 to 1.45 V | 1.375 V | 1.363 V | 1.397 V | thresholds | met |
-| rail-good falling threshold, 30 samples | 1.30 to 1.45 V | 1.348 to 1.406 V | 1.334 to 1.400 V | 1.370 to 1.422 V | thresholds | met |
-| quiescent current at 1.2 V | at most 700 nA (tt) | 641 nA | | | iq | met |
-| device stress at 0 dBm, nine enable words, 0 and 70 C | at most 1.8 V | 1.826 V (70 C) | 1.886 V (70 C) | 1.781 V (70 C) | stress | unmet at tt and ss_cold, see below |
-| reference settling after a rail ramp | at most 1.0 us | 0.42 us | 0.85 us | 0.44 us | refstart | met |
-| clamp phase margin on 10 pF and 1 uF | at least 45 deg | 57.9 / 89.8 deg | 57.2 / 88.8 deg | 56.5 / 90.0 deg | clampstab | met |
-| whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.339 V | 1.251 V | 1.335 V | chain | met |
-| whole chain: steps down from four | at least 1 | 3 | 3 | 3 | chain | met |
-| whole chain to its settled count | at least 1.2 V (tt) | 1.339 V, settled at 2 stages | | | chain_typ | met |
-| search reset: unknown outputs, failures | 0, 0 | 0, 0 | | | rtl | met |
-| current into 1.2 V at -14 dBm (stretch) | at least 2.6 uA | 8.10 uA | 5.70 uA | 9.13 uA | irail14 | met |
-| PCE at typical (stretch) | at least 30% | 37.9% | | | pce | met |
-| search rows on the model, model agreement | | | | | model | not built |
-| routed search: slack, violations | | | | | flow | not built |
+| row | limit | tt | ss_cold | ff_hot | bench | netlist | status |
+|---|---|---|---|---|---|---|---|
+| PCE, -5 dBm into 20 kohm, four stages, extracted core | at least 20% | 37.9% | 33.2% | 41.9% | pce | extracted core | met |
+| current into 1.2 V at -10 dBm | at least 2.6 uA | 24.7 uA | 22.0 uA | 26.1 uA | irail10 | extracted core | met |
+| POR release from 0 V on 10 pF at -5 dBm | at most 2 us | 0.34 us | 0.44 us | 0.33 us | porstart | extracted core, schematic blocks | met |
+| POR rising threshold | 1.0 to 1.2 V | 1.091 V | 1.084 V | 1.103 V | thresholds | schematic | met |
+| POR rising threshold, 30 samples | 1.0 to 1.2 V | 1.080 to 1.114 V | 1.071 to 1.109 V | 1.093 to 1.131 V | thresholds | schematic | met |
+| rail-good falling threshold | 1.30 to 1.45 V | 1.375 V | 1.363 V | 1.397 V | thresholds | schematic | met |
+| rail-good falling threshold, 30 samples | 1.30 to 1.45 V | 1.348 to 1.406 V | 1.334 to 1.400 V | 1.370 to 1.422 V | thresholds | schematic | met |
+| quiescent current at 1.2 V | at most 700 nA (tt) | 641 nA | | | iq | schematic | met |
+| device stress at 0 dBm, nine enable words, 0 and 70 C | at most 1.8 V | 1.826 V (70 C) | 1.886 V (70 C) | 1.781 V (70 C) | stress | extracted core, schematic blocks | unmet at tt and ss_cold, see below |
+| reference settling after a rail ramp | at most 1.0 us | 0.42 us | 0.85 us | 0.44 us | refstart | schematic | met |
+| clamp phase margin on 10 pF and 1 uF | at least 45 deg | 57.9 / 89.8 deg | 57.2 / 88.8 deg | 56.5 / 90.0 deg | clampstab | schematic | met |
+| whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.339 V | 1.251 V | 1.335 V | chain | extracted core, schematic blocks | met |
+| whole chain: steps down from four | at least 1 | 3 | 3 | 3 | chain | extracted core, schematic blocks | met |
+| whole chain to its settled count | at least 1.2 V (tt) | 1.339 V, settled at 2 stages | | | chain_typ | extracted core, schematic blocks | met |
+| search reset: unknown outputs, failures | 0, 0 | 0, 0 | | | rtl | RTL | met |
+| current into 1.2 V at -14 dBm (stretch) | at least 2.6 uA | 8.10 uA | 5.70 uA | 9.13 uA | irail14 | extracted core | met |
+| PCE at typical (stretch) | at least 30% | 37.9% | | | pce | extracted core | met |
+| search rows on the model, model agreement | | | | | model | | not built |
+| routed search: slack, violations | | | | | flow | | not built |
 
 The rows that the configuration adds for the plan's budgets and its review:
 
-| row | limit | tt | ss_cold | ff_hot | bench | status |
-|---|---|---|---|---|---|---|
-| largest on-switch drop at 3 uA | at most 10 mV | 1.3 mV | 4.1 mV | 0.5 mV | drops | met |
-| largest on-switch drop at 0.6 mA | at most 50 mV | 37.0 mV | 40.9 mV | 35.8 mV | drops | met |
-| current into 1.25 V at -12 dBm | at least 3.2 uA | 15.1 uA | 12.5 uA | 16.3 uA | irail12 | met |
-| clamp: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.683 / 1.801 V | 1.704 / 1.821 V | 1.665 / 1.786 V | clampiv | unmet at 70 C |
-| clamp: current at 1.45 V, 0 / 70 C | at most 1 uA | 0.93 / 0.39 uA | 0.49 / 0.22 uA | 1.62 / 0.67 uA | clampiv | unmet at ff_hot, 0 C |
-| clamp: rail at 0.6 mA, 30 samples at 0 and 70 C | at most 1.75 V | up to 1.833 V | up to 1.852 V | up to 1.820 V | clampiv | unmet, 30 of 60 samples out at each corner |
-| clamp: current at 1.45 V, 30 samples at 0 and 70 C | at most 1 uA | up to 2.17 uA | up to 1.15 uA | up to 3.79 uA | clampiv | unmet |
-| clamp: ripple after current steps | at most 5 mV | 0.11 mV | 0.11 mV | 0.12 mV | clampstep | met |
+| row | limit | tt | ss_cold | ff_hot | bench | netlist | status |
+|---|---|---|---|---|---|---|---|
+| largest on-switch drop at 3 uA | at most 10 mV | 1.3 mV | 4.1 mV | 0.5 mV | drops | extracted switches | met |
+| largest on-switch drop at 0.6 mA | at most 50 mV | 37.0 mV | 40.9 mV | 35.8 mV | drops | extracted switches | met |
+| current into 1.25 V at -12 dBm | at least 3.2 uA | 15.1 uA | 12.5 uA | 16.3 uA | irail12 | extracted core | met |
+| clamp: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.683 / 1.801 V | 1.704 / 1.821 V | 1.665 / 1.786 V | clampiv | schematic | unmet at 70 C |
+| clamp: current at 1.45 V, 0 / 70 C | at most 1 uA | 0.93 / 0.39 uA | 0.49 / 0.22 uA | 1.62 / 0.67 uA | clampiv | schematic | unmet at ff_hot, 0 C |
+| clamp: rail at 0.6 mA, 30 samples at 0 and 70 C | at most 1.75 V | up to 1.833 V | up to 1.852 V | up to 1.820 V | clampiv | schematic | unmet, 30 of 60 samples out at each corner |
+| clamp: current at 1.45 V, 30 samples at 0 and 70 C | at most 1 uA | up to 2.17 uA | up to 1.15 uA | up to 3.79 uA | clampiv | schematic | unmet |
+| clamp: ripple after current steps | at most 5 mV | 0.11 mV | 0.11 mV | 0.12 mV | clampstep | schematic | met |
 
 The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start; it and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures. `stress` at 0 C reads at most 1.52 V, which understates: its 400 ns runs on 30 pF do not reach the settled rail (also in `doc/design_notes.md`).
 
-The extracted core against its schematic, both at the same match (set for the extracted core's admittance), by `signoff sim ... --schematic` for the schematic: PCE 37.9 / 33.2 / 41.9% extracted against 35.4 / 28.4 / 40.6% (tt / ss_cold / ff_hot), and 24.7 uA extracted against 7.5 uA into 1.2 V at -10 dBm at tt. The schematic reads lower because the match is tuned to the extracted core's pin capacitance, about 55 fF a pin against 20 fF.
+The extracted core against its schematic, both at the same match (set for the extracted core's admittance), by `signoff sim ... --schematic` for the schematic: PCE 37.9 / 33.2 / 41.9% extracted against 35.4 / 28.4 / 40.6% (tt / ss_cold / ff_hot), and 24.7 uA extracted against 7.5 uA into 1.2 V at -10 dBm at tt. The schematic reads lower because the match is tuned to the extracted core's pin capacitance, about 55 fF a pin against 20 fF. `drops` on the switches as extracted against their schematic: 1.3 / 4.1 / 0.5 mV against 1.3 / 4.0 / 0.5 mV at 3 uA, and 37.0 / 40.9 / 35.8 mV against 41.5 / 45.2 / 41.2 mV at 0.6 mA. `stress`, worst of 0 and 70 C: 1.826 / 1.886 / 1.781 V with the extracted core against 1.840 / 1.897 / 1.798 V with its schematic, both at 70 C.
 
 The blocks' shortest benches were also run at the crossings that the specified ranges allow (ss at 0 C with low resistors and capacitors, ff at 70 C on a 1.2 V rail with high ones, ss at 70 C and ff at 0 C). `doc/crossings.md` holds each figure and its command. Every block works there, and the two misses are the clamp's, at the temperature ends that its rows already cover.
 
