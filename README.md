@@ -133,7 +133,7 @@ After reset the count is 4. After a dwell of rail_good high (8192 clock cycles, 
 
 ## Verification
 
-`signoff/rect_core.toml` signs off the drawn core: DRC and LVS of `build/layout/rect_core.gds` against the schematic, and PCE on the extracted netlist, with the planted layout fault `tests/faults/layout_open_drain.patch`, which LVS must catch. `signoff/vigor_tap.toml` is the sign-off configuration of the whole front end, of kind models. It includes the locked limits `signoff/vigor_tap.limits.toml`, lists the leaf blocks and names one bench for each figure. `signoff` runs every bench at tt (27 C), ss_cold (0 C) and ff_hot (70 C), the threshold rows in a 30-sample mismatch run, and each planted fault in a copy of the project.
+`signoff/rect_core.toml` signs off the drawn core: DRC and LVS of `build/layout/rect_core.gds` against the schematic, and PCE on the extracted netlist, with the planted layout fault `tests/faults/layout_open_drain.patch`, which LVS must catch. `signoff/vigor_tap.toml` is the sign-off configuration of the whole front end, of kind models. It includes the locked limits `signoff/vigor_tap.limits.toml` and `signoff/vigor_tap.blocks.toml`, which lists the leaf blocks, the drawn cells and one bench for each figure, and which `benches/crossings.toml` shares. `signoff` runs every bench at tt (27 C), ss_cold (0 C) and ff_hot (70 C), the threshold rows in a 30-sample mismatch run, and each planted fault in a copy of the project.
 
 | bench | what it runs |
 |---|---|

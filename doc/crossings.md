@@ -1,6 +1,6 @@
 # Crossings of the specified ranges
 
-The sign-off runs every bench at tt (27 C, 1.5 V), ss_cold (0 C, 1.2 V, high resistors and capacitors) and ff_hot (70 C, 1.8 V, low resistors and capacitors). The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI. `benches/crossings.toml` defines the four corners and names the benches, and `make crossings` runs them all, one corner a job.
+The sign-off runs every bench at tt (27 C, 1.5 V), ss_cold (0 C, 1.2 V, high resistors and capacitors) and ff_hot (70 C, 1.8 V, low resistors and capacitors). The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI. `benches/crossings.toml` defines the four corners and includes the blocks and testbenches of the sign-off (`signoff/vigor_tap.blocks.toml`), so both simulate the same netlists, and `make crossings` runs the benches below, one corner a job.
 
 | corner | process | temperature | rail (vdd) | resistors and capacitors |
 |---|---|---|---|---|
