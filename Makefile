@@ -88,3 +88,13 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# the search through the stock OpenROAD flow, with its slack at both corners and its routing violations
+.PHONY: flow flow_png
+
+flow:
+	python3 flow/run.py
+
+# picture of the routed search for the docs (needs requirements-doc.txt)
+flow_png: flow
+	python3 flow/layout_png.py build/flow/reports/sky130hd/stage_search/base/final_all.webp.png doc/stage_search_layout.png
