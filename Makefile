@@ -4,18 +4,15 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all schematics netlists rtl fit plots test pytest signoff chain_typ layout layout_png crossings clean
+.PHONY: all netlists rtl fit plots test pytest signoff chain_typ layout layout_png sheet_png crossings clean
 
 all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
-# type out the schematics from their block scripts (the .sch files are committed)
-schematics:
-	cd xschem/gen && for script in rect_stage stage_select stage_drive bias_ref rail_sense comparator clamp; do python3 $$script.py .. || exit 1; done
-
 # xschem exits 0 on a failed netlist, so check for the subcircuit line
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+# the port order of each subcircuit comes from its symbol
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* failed"; rm -f $@; exit 1; }
@@ -71,6 +68,18 @@ layout:
 # picture of the drawn core for the docs
 layout_png: layout
 	klayout -zz -rd gds=build/layout/rect_core.gds -rd png=doc/rect_core.png -r layout/png.py
+
+# pictures of two drawn sheets for the datasheet, rendered headless (needs xvfb-run)
+SHEET_PNGS := doc/rect_stage_sheet.png doc/comparator_sheet.png
+
+sheet_png: $(SHEET_PNGS)
+
+doc/%_sheet.png: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build $(HOME)/.xschem
+	rm -f $@
+	xvfb-run -a -s '-screen 0 2400x1600x24' xschem --rcfile xschem/xschemrc -q --tcl 'set dark_colorscheme 0' \
+		--command 'xschem zoom_full; xschem print png $@ 1600 1000; exit' $< > build/$*_sheet.log 2>&1
+	@test -s $@ || { cat build/$*_sheet.log; echo "picture of $* failed"; exit 1; }
 
 # each block's shortest testbench at the crossings of the specified ranges, one corner a job
 CROSSINGS := ss_cold_low_rc ff_hot_high_rc ss_hot ff_cold

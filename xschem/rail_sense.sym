@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+L 4 60 -20 80 -20 {}
+L 4 60 20 80 20 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vrail dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=tap_por dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=tap_good dir=out}
+T {@symname} -45 -10 0 0 0.25 0.25 {}
+T {@name} 65 -60 0 0 0.2 0.2 {}
+T {vrail} 5 -37 0 0 0.15 0.15 {}
+T {vss} 5 25 0 0 0.15 0.15 {}
+T {tap_por} 55 -27 0 1 0.15 0.15 {}
+T {tap_good} 55 13 0 1 0.15 0.15 {}
