@@ -73,3 +73,22 @@ A faster start of pbias at ss_cold, and a hold that is decided by a current far 
 ### Stress at 0 C depends on the start level
 
 At 0 C, `stress` reads a rail of 0.98 to 1.49 V over the nine words and at most 1.52 V (ss_cold), well below the rail that the clamp would hold. Scratch copies of the bench's run deck, one word each, show why (tt and 0 C, four stages, 0 dBm on 30 pF). Started at 1.72 V, the rail falls to 1.31 V within 100 ns and climbs 10 mV in the next 300 ns. Started at 1.66 V, it falls to 1.52 V. Started at 1.60 V, it rises to 1.658 V and reads 1.643 V after 800 ns. The clamp's inner nodes start at the operating point of the start level, above the 0 C knee for the first two, and move at nA currents, so the clamp shunts far more than its DC current for microseconds, and a 400 ns run on 30 pF does not reach the settled rail. At 70 C the same effect runs the other way: started at 1.60 V, the rail overshoots to 2.02 V at ss_cold (1.96 V at tt) and is still falling at 1.796 V after 800 ns. The 0 C figures of `stress` therefore understate, and the 70 C figures include part of an overshoot. A settled figure needs either runs of several microseconds a word, which the CI budget does not hold for nine words at six corners, or the rectifier's current at 0 dBm crossed with the clamp's DC curve, which comes with the averaged model. Both stay open with stress_0dbm on the pending list. The scratch runs with a 1.60 V start, which approach the settled rail from below at 0 C, read at most 1.79 V on any stage output from 300 to 800 ns at ss_cold and 0 C with two stages.
+
+## Drawn schematic sheets
+
+The leaf schematics are drawn in xschem with wires, signal flow from left to right, vrail at the top and vss at the bottom, and the reason for each size in a note beside its device. Net labels appear only at the block's pins and on nets that would otherwise cross the whole sheet: `start`, `pg`, `nb` and `av` in the start-up and detector of bias_ref, `nsup` at the hold devices of stage_drive, `out` at the hysteresis switch and `nbias` at the second stage of the comparator. Every inner net that a testbench probes keeps its name through a wire label. Parallel devices of one size are drawn as one instance whose name lists every device (for example `M20,M21,...,M33` for the clamp's shunt units), which netlists to the same separately named devices as before. Each block has a symbol whose pin order sets the port order of its `.subckt`.
+
+Each drawn sheet was compared once with the netlist that the former sheet writer produced (`make netlists` at the parent commit), with `netgen -batch lvs "old.spice NAME" "new.spice NAME" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl out.txt`. netgen combines parallel devices, so its device count is smaller than the number of instances. The device lines of both netlists were also compared by instance name, and every one was identical, ports and parameters included.
+
+| block | instances | netgen devices | netgen nets | result |
+|---|---|---|---|---|
+| rect_stage | 7 | 7 | 6 | match |
+| stage_select | 13 | 13 | 22 | match |
+| stage_drive | 60 | 60 | 37 | match |
+| bias_ref | 43 | 38 | 22 | match |
+| rail_sense | 33 | 11 | 9 | match |
+| comparator | 22 | 17 | 16 | match |
+| clamp | 33 | 10 | 8 | match |
+| rail_inv | 2 | 2 | 4 | match |
+
+With the new rect_stage and stage_select netlists, `signoff run signoff/rect_core.toml --only lvs` passes (41 devices and 18 ports match). `make sheet_png` renders the rect_stage and comparator sheets to `doc/` through xvfb-run.
