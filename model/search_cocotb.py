@@ -49,6 +49,7 @@ class Cosim:
         self.settled = False
         self.left_settled = False
         self.count_changed = 0
+        self.flag_changed = 0
         self.dwell = int(dut.search.DWELL_CYCLES.value)
         self.retry = int(dut.search.RETRY_CYCLES.value)
         self.unsafe_words = 0
@@ -130,6 +131,8 @@ class Cosim:
                 if self.unsafe_words <= REPORTED:
                     print(f"search: FAIL enable word {word:010b} at {self.now_ps() * 1e-12:.6f} s is not a safe word",
                           flush=True)
+        if bool(settled) != self.settled:
+            self.flag_changed = self.rail.step
         self.settled = bool(settled)
         if not self.settled:
             self.left_settled = True
@@ -162,8 +165,8 @@ class Cosim:
             if self.settled and self.word in self.counts:
                 if self.left_settled or (self.count == 1 and rail.step - start >= self.retry):
                     return "flag"
-            elif (self.count == 4 and not self.settled
-                  and rail.step - max(start, self.count_changed) >= HELD_AT_FOUR_DWELLS * self.dwell):
+            elif (self.count == 4 and not self.settled and self.word in self.counts
+                  and rail.step - max(start, self.count_changed, self.flag_changed) >= HELD_AT_FOUR_DWELLS * self.dwell):
                 return "held at four"
             return ""
 

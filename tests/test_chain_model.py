@@ -44,6 +44,7 @@ def synthetic_params():
     clamp_i = [rounded(1e-6 * math.exp((min(v, 1.8) - 1.45) / 0.0469) * (1 + max(v - 1.8, 0.0) / 0.0469))
                for v in clamp_v]
     return {
+        "about": "synthetic parameters for the model's tests, written by synthetic_text() in tests/test_chain_model.py",
         "corner": "synthetic", "temp_c": 27.0,
         "stage": {"k": k, "eta": eta, "i_st": i_st, "v_t": v_t},
         "drive": {"v_pin": v_pin, "v_d": v_d, "ratio": ratio, "g_s": g_s, "c_f": c_f},

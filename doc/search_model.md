@@ -89,4 +89,4 @@ DIR/search_results.json holds these figures.
 
 The file also holds each step's result, the fewest holding count at each power, the table clips met where the rail ran, the simulated and wall time, and a record of time, input power, count and rail sampled every 1.007 ms (33 clocks). The bench exits non-zero when the search does not compile, the simulation stops, or no valid results file is written. A failed check does not change the exit status, because the figures carry it.
 
-On the synthetic parameter file of the tests (tests/cases/chain_params_synthetic.json), the full plan runs 58 steps, about 394 s of simulated time, in under a minute of wall time on one core.
+On the synthetic parameter file of the tests (tests/cases/chain_params_synthetic.json), the full plan runs 58 steps, about 405 s of simulated time, in about 40 s of wall time on one core.
