@@ -564,28 +564,33 @@ class RailTable:
     """Net static current into the store on a uniform rail grid from 0 V, piecewise linear, with the
     backward-Euler update of each segment precomputed for one step."""
 
+    # A segment whose current rises with the rail faster than the store can follow in one step has no single
+    # backward-Euler solution, so the rail takes an explicit step there and the segment is counted.
+    STEEP_LIMIT = 0.5
+
     def __init__(self, params, p_dbm, count, net, step_v=RAIL_GRID_STEP_V, step_s=CLOCK_PERIOD_S):
         self.p_dbm, self.count, self.step_v = p_dbm, count, step_v
         self.v = np.arange(len(net)) * step_v
         self.net = np.asarray(net, dtype=float)
-        slope = np.diff(self.net) / step_v
         self.gain = step_s / params.store_f
-        if np.any(self.gain * slope >= 1.0):
-            raise ModelError(f"the net current rises too steeply for a step of {step_s:g} s on {params.store_f:g} F")
+        slope = np.diff(self.net) / step_v
+        self.steep = self.gain * slope > self.STEEP_LIMIT
+        self.slope = slope.tolist()
         self.intercept = (self.net[:-1] - slope * self.v[:-1]).tolist()
-        self.inverse = (1.0 / (1.0 - self.gain * slope)).tolist()
+        self.inverse = np.where(self.steep, 0.0, 1.0 / (1.0 - self.gain * np.where(self.steep, 0.0, slope))).tolist()
         self.segments = len(slope)
         self.solved_v = self.v
         self.clipped = np.zeros(len(self.v), dtype=bool)
         self.visited = (math.inf, -math.inf)
 
     def clipped_while_visited(self):
-        """Solved points with a clipped drive or I_q lookup inside the span of rail that a Rail has run over,
-        and one more if the rail ran above the grid, where the last segment is extended."""
+        """Solved points with a clipped drive or I_q lookup and steep segments inside the span of rail that a
+        Rail has run over, and one more if the rail ran above the grid, where the last segment is extended."""
         low, high = self.visited
         margin = self.solved_v[1] - self.solved_v[0]
         near = (self.solved_v >= low - margin) & (self.solved_v <= high + margin)
-        return int(np.count_nonzero(self.clipped & near)) + int(high > self.v[-1])
+        steep = (self.v[1:] >= low) & (self.v[:-1] <= high) & self.steep
+        return int(np.count_nonzero(self.clipped & near)) + int(np.count_nonzero(steep)) + int(high > self.v[-1])
 
 
 def rail_table(params, p_dbm, count, step_s=CLOCK_PERIOD_S):
@@ -654,6 +659,7 @@ class Rail:
         levels, load = self.params.thresholds, self.params.load
         dt, delay = self.step_s, levels.comparator_delay_s
         gain, intercept, inverse, last = table.gain, table.intercept, table.inverse, table.segments - 1
+        slope, steep = table.slope, table.steep.tolist()
         step_v = table.step_v
         burst_extra = load.burst_a - load.sleep_a
         step, v, por, good = self.step, self.v, self.por, self.good
@@ -678,8 +684,11 @@ class Rail:
                 i_load *= max(v, 0.0) / LOAD_FADE_V
 
             # Backward Euler on the segment that holds the new rail
-            segment = min(max(int(v / step_v), 0), last)
+            start_segment = segment = min(max(int(v / step_v), 0), last)
             while True:
+                if steep[segment]:
+                    new = v + gain * (intercept[start_segment] + slope[start_segment] * v - i_load)
+                    break
                 new = (v + gain * (intercept[segment] - i_load)) * inverse[segment]
                 if new < segment * step_v and segment > 0:
                     segment -= 1
@@ -713,7 +722,7 @@ class Rail:
             step += 1
             if v < low:
                 low = v
-            elif v > high:
+            if v > high:
                 high = v
             if v < segment_min:
                 segment_min = v

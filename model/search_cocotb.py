@@ -177,7 +177,7 @@ class Cosim:
         await self.run(rail.step + round(HOLD_S / STEP_S))
         if self.count != count or (how == "flag" and not self.settled):
             how = ""
-        rail_min = rail.v_min if step.label == "cold start" else rail.segment_min
+        rail_min = rail.v_min if step.label == "cold start" and rail.armed else rail.segment_min
         return StepResult(label=step.label, p_from_dbm=p_from, p_to_dbm=step.p_dbm, offset_s=step.offset_s,
                           start_s=start * STEP_S, settle_s=settle_s, settled_by=how, count=count,
                           fewest_count=fewest_holding_count(self.params, step.p_dbm), rail_min_v=rail_min,
@@ -208,7 +208,10 @@ async def search_around_model(dut):
     print("search: fewest holding counts " + ", ".join(f"{p_dbm} dBm {count}" for p_dbm, count in fewest.items())
           + f" ({time.perf_counter() - started:.1f} s)", flush=True)
 
-    # Run the plan
+    # Run the plan, with the span of rail that each table meets counted from here
+    for key, table in params.cache.items():
+        if key[0] != "fewest":
+            table.visited = (math.inf, -math.inf)
     cosim = Cosim(dut, params)
     simulated = time.perf_counter()
     await cosim.start(steps[0].p_dbm)
@@ -237,7 +240,7 @@ async def search_around_model(dut):
                                 record(rail.samples), extra)
     search_bench.write_results(Path(os.environ["SEARCH_RESULTS"]), data)
     for name, points in clips.items():
-        print(f"search: drive or I_q table clipped at {points} solved points of the rail visited at {name}")
+        print(f"search: {points} clipped table lookups or steep segments where the rail ran at {name}")
     print(f"search: search_rail_min_v {data['search_rail_min_v']:.4f} V, search_excess_stages "
           f"{data['search_excess_stages']}, search_failures {data['search_failures']}", flush=True)
     print(f"search: {rail.step * STEP_S:.1f} s simulated in {wall:.1f} s wall ({cosim.wakes} wake-ups)", flush=True)

@@ -331,10 +331,16 @@ def test_clamp_settles_without_ringing(params):
     assert trace[-1] == pytest.approx(settled, abs=1e-6)
 
 
-def test_steep_rise_of_net_current_fails(params):
+def test_steep_rise_of_net_current_takes_an_explicit_step_and_is_counted(params):
     v = np.arange(1101) * 0.002
-    with pytest.raises(ModelError, match="rises too steeply"):
-        RailTable(params, 0.0, 4, 0.05 * v)
+    table = RailTable(params, 0.0, 4, params.load.sleep_a + 0.05 * (v - 1.0))
+    assert table.steep.all()
+    rail = Rail(params, volts=1.001, burst_phase_s=0.09)
+    rail.advance(table, 1)
+    explicit = table.gain * 0.05 * 0.001
+    print(f"a 50 mS rise moves the rail {(rail.v - 1.001) * 1e3:.3f} mV in one step, {explicit * 1e3:.3f} mV explicitly")
+    assert rail.v - 1.001 == pytest.approx(explicit, rel=1e-6)
+    assert table.clipped_while_visited() >= 1
 
 
 def run_dips(params, tables):

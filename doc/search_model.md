@@ -25,7 +25,7 @@ The store follows
 
     C dV/dt = I_rect - I_load - I_q(V) - I_clamp(V) - I_leak
 
-with one backward-Euler step per clock (1/32768 s), because the clamp is too steep for an explicit step. I_rect is solved every 10 mV for each power and count and interpolated between. The load draws its sleep current until POR first releases, then bursts with their first start at the burst phase after that release. It sleeps again whenever POR is low, and it fades out below 0.3 V as the transistor benches' load does. Each output changes comparator_delay_s after the rail crosses its threshold, and rail-good is held low while POR is low.
+with one backward-Euler step per clock (1/32768 s), because the clamp is too steep for an explicit step. Where the net current rises with the rail faster than the store can follow in one step, no single backward-Euler solution exists, so the rail takes an explicit step there and the bench counts the segment. I_rect is solved every 10 mV for each power and count and interpolated between. The load draws its sleep current until POR first releases, then bursts with their first start at the burst phase after that release. It sleeps again whenever POR is low, and it fades out below 0.3 V as the transistor benches' load does. Each output changes comparator_delay_s after the rail crosses its threshold, and rail-good is held low while POR is low.
 
 ## Parameter file
 
@@ -87,6 +87,6 @@ DIR/search_results.json holds these figures.
 | search_excess_stages | largest settled count minus the fewest holding count, over all steps |
 | search_failures | failed checks over all steps |
 
-The file also holds each step's result, the fewest holding count at each power, the table clips met where the rail ran, the simulated and wall time, and a record of time, input power, count and rail sampled every 1.007 ms (33 clocks). The bench exits non-zero when the search does not compile, the simulation stops, or no valid results file is written. A failed check does not change the exit status, because the figures carry it.
+The file also holds each step's result, the fewest holding count at each power, the clipped table lookups and steep segments (where the net current rises too fast for a backward-Euler step, so the rail takes an explicit one) met where the rail ran during the search, the simulated and wall time, and a record of time, input power, count and rail sampled every 1.007 ms (33 clocks). The bench exits non-zero when the search does not compile, the simulation stops, or no valid results file is written. A failed check does not change the exit status, because the figures carry it.
 
 On the synthetic parameter file of the tests (tests/cases/chain_params_synthetic.json), the full plan runs 58 steps, about 405 s of simulated time, in about 40 s of wall time on one core.
