@@ -4,7 +4,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl fit plots test pytest signoff chain_typ layout layout_png sheet_png crossings clean
+.PHONY: all netlists rtl fit sweeps datasheet plots test pytest signoff chain_typ layout layout_png sheet_png crossings clean
 
 all: netlists rtl layout
 
@@ -27,8 +27,24 @@ rtl:
 		-P stage_search_cosim.RETRY_CYCLES=$(RTL_RETRY) -o build/rtl/stage_search_short.vvp \
 		rtl/stage_search.sv rtl/sim/stage_search_cosim.sv
 
-fit: build/xschem/rect_stage.spice
-	python3 -m model.stage_fit --corner tt --report doc/stage_fit.md
+# the model bench at tt, then the stage fit's page from its grid
+fit: all
+	signoff sim signoff/vigor_tap.toml model --corner tt --out build/sim/model_tt
+	python3 -m model.stage_fit --grid build/sim/model_tt/spec/model/tt/stage_grid.csv --temp 27 --corner tt \
+		--report doc/stage_fit.md
+
+# PCE and current into 1.2 V against input power on the drawn core, for the datasheet. Each
+# signoff sim runs its powers in parallel, so the corners and testbenches take turns.
+SWEEP_POWERS := -20,-18,-16,-14,-12,-10,-8,-6,-4,-2,0
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweeps: all
+	@rm -rf build/sweeps && mkdir -p build/sweeps
+	@for bench in sweep_pce sweep_irail; do for corner in $(SWEEP_CORNERS); do \
+		signoff sim benches/sweeps.toml $$bench --corner $$corner --at pin=$(SWEEP_POWERS) \
+			--out build/sweeps/$$corner/$$bench > build/sweeps/$$corner.$$bench.log 2>&1 \
+			|| { echo "sweeps: $$bench at $$corner failed"; touch build/sweeps/failed; }; \
+	done; done; test ! -e build/sweeps/failed
 
 # Python tests of the project's own measurements and fit
 pytest:
@@ -48,6 +64,13 @@ test: all pytest signoff
 # the whole chain at typical, searched to its settled count
 chain_typ: all
 	signoff sim signoff/vigor_tap.toml chain_typ --corner tt
+
+# datasheet plots from the sign-off's values and run folders and from make sweeps (needs requirements-doc.txt)
+DATASHEET_VALUES ?= build/signoff/vigor_tap/spec/values.csv
+DATASHEET_SEARCH ?= build/signoff/vigor_tap/spec/model/tt/search/search_results.json
+
+datasheet: plots
+	python3 doc/datasheet_plots.py --sweeps build/sweeps --values $(DATASHEET_VALUES) --search $(DATASHEET_SEARCH)
 
 # datasheet plot of the last chain_typ run (needs requirements-doc.txt)
 plots:

@@ -3,8 +3,8 @@
 rload vrail 0 20k
 cstore vrail 0 1p
 
-* start the rail near its settled level, and the stack and inner nodes with it
-.param vstart=1.27 vq={vstart/4}
+* start the rail at vstart, which the deck sets near its settled level, and the stack and inner nodes with it
+.param vq={vstart/4}
 .ic v(vrail)={vstart} v(out4)={vstart}
 + v(xcore.out1)={vq} v(xcore.bot2)={vq} v(xcore.out2)={2*vq} v(xcore.bot3)={2*vq} v(xcore.out3)={3*vq} v(xcore.bot4)={3*vq}
 + v(xcore.xstage1.a)={0.9*vq} v(xcore.xstage1.b)={0.9*vq} v(xcore.xstage2.a)={1.9*vq} v(xcore.xstage2.b)={1.9*vq}

@@ -26,5 +26,6 @@ xgg2 gg2 vrail 0 gate_level level=0
 xgg3 gg3 vrail 0 gate_level level=0
 xgg4 gg4 vrail 0 gate_level level=0
 
+.param vstart=1.27
 .include $ROOT/benches/pce.inc
 .end

@@ -21,7 +21,7 @@ The plan was reviewed before design work began, by reading and recomputing its b
      - 2.6 uA into 1.2 V only matches the average load, so the burst sawtooth takes the rail to 1.14 V at tt and lower at ff_hot.
      - fatal for search_rail_min
      - The rectifier is sized to carry the corner's average load at the sawtooth's mean of 1.25 V at -12 dBm. The leakage budget of drivers and logic at ff_hot is 300 nA.
-     - ``irail12`` (current into 1.25 V at -12 dBm) at each corner, row rect_m12dbm. The model bench that sweeps bursts is not built yet.
+     - ``irail12`` (current into 1.25 V at -12 dBm) at each corner, row rect_m12dbm, and the ``model`` testbench at every corner: the search around the averaged model from -12 dBm with 100 uA bursts, the drivers' measured current included (row search_rail_min, 1.271 V at ff_hot, where the drivers draw 1.99 uA and the logic 0.79 uA)
    * - R3
      - With rail-good rising at 1.35 V it falls at 1.32 V, and a burst that starts there ends near 1.22 V, or below 1.2 V with the threshold error.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work began, by reading and recomputing its b
      - A short dwell passes a count that cannot hold, and a step-up timer that fires during the recharge settles the search too high.
      - serious
      - The dwell spans two burst periods (8192 cycles at 32.768 kHz). A fall of rail_good returns the count to four at once, and the search settles one above the count that failed. There is no step-up timer.
-     - ``rtl``: the directed bench holds rail_good low for 20 ms after a return and checks each sequence
+     - ``rtl``: the directed bench holds rail_good low for 20 ms after a return and checks each sequence. The ``model`` testbench runs the product timers in cocotb from -12 to 0 dBm with the burst phase swept against each step down (rows search_rail_min and search_excess_stages)
    * - R5
      - A plain diode-stack knee moves by about 0.4 V between ss_cold and ff_hot, more than the 0.3 V window between the leakage and the rating limits, and 0.6 mA through a tap switch lifts out3 over 1.8 V.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, by reading and recomputing its b
      - A settled search exits only on a fall of rail_good, so after the input power rises it stays at four stages where one holds.
      - serious for search_excess_stages
      - While settled with rail_good high, the search retries one count lower after a long fixed interval, with the normal dwell.
-     - ``rtl`` (retry sequence). The power-step sweep of the model bench is not built yet.
+     - ``rtl`` (retry sequence), and the ``model`` testbench's steps up from -12 to 0 dBm, after each of which the search must settle at most one count above the fewest that holds (row search_excess_stages)
    * - S2
      - With the failed count remembered across searches, a power drop that makes count 3 fail leads to 4, then 3 again (one above the old failure at 2), indefinitely.
      - serious
@@ -92,13 +92,13 @@ The first cut, with every block in transistors, was then read as a designer read
    * - B4
      - The leaf schematics are net-label grids typed out by a sheet writer, with no wires and no symbols.
      - serious for the views
-     - Not done yet. The drivers, vhigh and the no-supply detector moved into a leaf of their own, stage_drive, so that the drawn core holds only stages and switches.
-     - listed as schematic_sheets in signoff/pending
+     - Every leaf is a drawn xschem sheet with wires, a symbol and the reason for each size beside its device, and the sheet writer is retired. The drivers, vhigh and the no-supply detector are a leaf of their own, stage_drive, so that the drawn core holds only stages and switches.
+     - netgen compared each drawn sheet's netlist with the one it replaced, once (all eight match, doc/design_notes.md), and the drawn core passes LVS against the drawn rect_stage and stage_select in ``signoff/rect_core.toml``
    * - B5
      - The stage fit gives k = 4.74 and eta = 9.75, far from their physical meaning.
      - serious for the model
-     - Not done yet. It comes with the averaged model.
-     - listed with the model in signoff/pending
+     - The stage is fitted once for each count, over the stage voltages of its chains, with the drive taken at the devices behind the coupling capacitors and scaled by the drawn core's own ratio. The values stay far from their physical meaning because the devices run above threshold, which doc/stage_fit.md states, and count 1 fits worst.
+     - the ``model`` testbench prints the fits at every corner, and row model_agreement compares the model with the drawn core at -10 dBm into 1.2 V (2.9 to 3.9%)
    * - B6
      - A 100 uA burst lasting three comparator delays droops the 150 pF chain store by 400 mV.
      - minor

@@ -114,6 +114,9 @@ class Params:
     corner: str
     temp_c: float
     stage: Stage
+    stages: dict
+    gamma: dict
+    open_v: "Table1D | None"
     ratio: Table2D
     g_s: Table2D
     c_f: Table2D
@@ -169,12 +172,12 @@ def _axis(value, name):
     return axis
 
 
-def _curve(data, key):
+def _curve(data, key, x_key="v", y_key="i_a"):
     table = _entry(data, key, "")
-    x = _axis(_entry(table, "v", key), f"{key}.v")
-    y = _array(_entry(table, "i_a", key), f"{key}.i_a", 1)
+    x = _axis(_entry(table, x_key, key), f"{key}.{x_key}")
+    y = _array(_entry(table, y_key, key), f"{key}.{y_key}", 1)
     if len(y) != len(x):
-        raise ModelError(f"{key}.i_a has {len(y)} values for {len(x)} voltages")
+        raise ModelError(f"{key}.{y_key} has {len(y)} values for {len(x)} points")
     return Table1D(key, x, y)
 
 
@@ -199,12 +202,31 @@ def load_params(path, source=RF_SOURCE):
         raise ModelError(f"{path}: {error}") from None
 
 
+def _stage(data, where):
+    return Stage(k=_number(data, "k", where, positive=True), eta=_number(data, "eta", where, positive=True),
+                 i_st=_number(data, "i_st", where, positive=True), v_t=_number(data, "v_t", where, positive=True))
+
+
 def _params(path, data, source):
-    stage_data = _entry(data, "stage", "")
-    stage = Stage(k=_number(stage_data, "k", "stage", positive=True),
-                  eta=_number(stage_data, "eta", "stage", positive=True),
-                  i_st=_number(stage_data, "i_st", "stage", positive=True),
-                  v_t=_number(stage_data, "v_t", "stage", positive=True))
+    stage = _stage(_entry(data, "stage", ""), "stage")
+
+    # Each count may carry its own fit of the stage law, over the stage voltages of its chains
+    stages = {count: stage for count in CHAINS}
+    if "stage_by_count" in data:
+        by_count = _entry(data, "stage_by_count", "")
+        stages = {count: _stage(_entry(by_count, str(count), "stage_by_count"), f"stage_by_count.{count}")
+                  for count in CHAINS}
+
+    # A parked stage floats where its current crosses zero, measured against the pin amplitude
+    open_v = None
+    if "open_v" in data:
+        open_v = _curve(data, "open_v", "v_pin", "v_d")
+
+    # With input_gamma, a stage's input conductance follows its output current, by a ratio for each count
+    gamma = {}
+    if "input_gamma" in data:
+        ratios = _entry(data, "input_gamma", "")
+        gamma = {count: _number(ratios, str(count), "input_gamma", positive=True) for count in CHAINS}
 
     drive = _entry(data, "drive", "")
     v_pin = _axis(_entry(drive, "v_pin", "drive"), "drive.v_pin")
@@ -247,6 +269,9 @@ def _params(path, data, source):
         corner=str(data.get("corner", "")),
         temp_c=_number(data, "temp_c"),
         stage=stage,
+        stages=stages,
+        gamma=gamma,
+        open_v=open_v,
         ratio=grids["ratio"], g_s=grids["g_s"], c_f=grids["c_f"],
         c_feed_f=_number(data, "c_feed_f", nonnegative=True),
         r_chain_ohm=resistance,
@@ -461,7 +486,7 @@ def _solve(function, low, high, tolerance_v=1e-10, iterations=200):
 
 def stage_voltage(params, count, v_pin, v_rail):
     """Stage voltage of a chain, V_D = (V_rail + I_chain R_n)/n, solved at each pin amplitude and rail."""
-    stage, resistance = params.stage, params.r_chain_ohm[count]
+    stage, resistance = params.stages[count], params.r_chain_ohm[count]
     v_pin, v_rail = np.broadcast_arrays(np.asarray(v_pin, dtype=float), np.asarray(v_rail, dtype=float))
 
     def current(v_d):
@@ -480,20 +505,36 @@ def stage_voltage(params, count, v_pin, v_rail):
     return _solve(excess, low, high)
 
 
-def open_voltage(params, v_pin):
-    """Stage voltage at which one stage delivers no current, k V_A = V_D."""
+def open_voltage(params, v_pin, count=3):
+    """Stage voltage at which one stage delivers no current: the measured table where the file has one,
+    else k V_A = V_D with the law of a count."""
     v_pin = np.asarray(v_pin, dtype=float)
-    top = params.stage.k * params.ratio.z.max() * v_pin + 1e-9
-    return _solve(lambda v_d: v_d - params.stage.k * params.ratio(v_pin, v_d) * v_pin, np.zeros_like(v_pin), top)
+    if params.open_v is not None:
+        return params.open_v(v_pin)
+    k = params.stages[count].k
+    top = k * params.ratio.z.max() * v_pin + 1e-9
+    return _solve(lambda v_d: v_d - k * params.ratio(v_pin, v_d) * v_pin, np.zeros_like(v_pin), top)
+
+
+def stage_conductance(params, count, v_pin, v_d):
+    """Input conductance of one stage: gamma I_stage / V_pin where input_gamma is given, else the table's.
+
+    The in-phase RF current of a stage is close to a fixed multiple of its output current, as the
+    reference article's input-power relation has it (Section II), so gamma is read off the stage runs."""
+    if not params.gamma:
+        return params.g_s(v_pin, v_d)
+    v_pin = np.asarray(v_pin, dtype=float)
+    current = stage_current(params.stages[count], params.ratio(v_pin, v_d) * v_pin, v_d)
+    return params.gamma[count] * np.maximum(current, 0.0) / np.maximum(v_pin, 1e-9)
 
 
 def core_admittance(params, count, v_pin, v_d, v_parked=None):
     """Differential admittance of the four stages and the feed at each pin amplitude."""
     omega = 2 * math.pi * params.source.frequency_hz
     active = STAGES - (count == 3)
-    admittance = active * (params.g_s(v_pin, v_d) + 1j * omega * params.c_f(v_pin, v_d))
+    admittance = active * (stage_conductance(params, count, v_pin, v_d) + 1j * omega * params.c_f(v_pin, v_d))
     if count == 3:
-        admittance = admittance + params.g_s(v_pin, v_parked) + 1j * omega * params.c_f(v_pin, v_parked)
+        admittance = admittance + stage_conductance(params, count, v_pin, v_parked) + 1j * omega * params.c_f(v_pin, v_parked)
     return admittance + 1j * omega * params.c_feed_f
 
 
@@ -547,7 +588,7 @@ def operating_point(params, p_dbm, count, v_rail):
         for name, mask in zip(("v_pin low", "v_pin high", "v_d low", "v_d high"), params.ratio.outside(v_pin, voltages)):
             params.clips[f"drive {name}{label}"] += int(np.count_nonzero(mask))
             clipped |= mask
-    i_chain = stage_current(params.stage, ratio * v_pin, v_d)
+    i_chain = stage_current(params.stages[count], ratio * v_pin, v_d)
     return OperatingPoint(v_pin=v_pin, v_a=ratio * v_pin, v_d=v_d, v_parked=v_parked, i_chain=i_chain,
                           i_rect=CHAINS[count] * i_chain,
                           admittance=core_admittance(params, count, v_pin, v_d, v_parked), clipped=clipped)

@@ -17,7 +17,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 RF_HZ = 915e6
-PIN_AMPLITUDES_V = (0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75, 2.1, 2.5, 2.9)
+PIN_AMPLITUDES_V = (0.4, 0.55, 0.7, 0.85, 1.0, 1.2, 1.45, 1.75, 2.1, 2.5, 2.9)
 # The rail runs from 1.2 V to the clamp's knee
 RAILS_V = (1.2, 1.45, 1.7)
 COUNTS = (1, 2, 3, 4)
@@ -117,20 +117,31 @@ def _start(v_a, v_d, current, scale):
     """Scan the saturation current, solving the exponent linearly at each value."""
     largest = np.abs(current).max()
     lowest = max(-current.min() * 1.0001, largest * 1e-12)
+
+    # Far above threshold the exponent's intercept lies far above the currents, so reach the
+    # saturation current that a plain fit of log I gives
+    delivering = current > 0
+    highest = largest * 1e3
+    if delivering.sum() >= 3:
+        matrix = np.column_stack((np.ones(delivering.sum()), v_a[delivering], -v_d[delivering]))
+        intercept = np.linalg.lstsq(matrix, np.log(current[delivering]), rcond=None)[0][0]
+        highest = max(highest, 10.0 * np.exp(min(intercept, 50.0)))
     best = None
-    for half in np.geomspace(lowest, largest * 1e3, 400):
+    for half in np.geomspace(lowest, highest, 400):
         if np.any(current / half + 1.0 <= 0):
             continue
         target = np.log(current / half + 1.0)
         weight = (current + half) / scale
         matrix = np.column_stack((v_a, -v_d)) * weight[:, None]
         (slope_a, slope_d), *_ = np.linalg.lstsq(matrix, target * weight, rcond=None)
+        if slope_a <= 0 or slope_d <= 0:
+            continue
         params = np.array([np.log(half), slope_a, slope_d])
         cost = np.sum(((_model(params, v_a, v_d)[0] - current) / scale) ** 2)
         if best is None or cost < best[0]:
             best = (cost, params)
     if best is None:
-        raise StageFitError("no starting point found for the fit")
+        raise StageFitError("no starting point with a current that rises with the drive and falls with the stage voltage")
     return best[1]
 
 
@@ -152,6 +163,9 @@ def _refine(params, v_a, v_d, current, scale, iterations=200):
                 damping *= 10.0
                 continue
             trial = params + step
+            if trial[1] <= 0 or trial[2] <= 0:
+                damping *= 10.0
+                continue
             trial_residual = (_model(trial, v_a, v_d)[0] - current) / scale
             trial_cost = trial_residual @ trial_residual
             if np.isfinite(trial_cost) and trial_cost < cost:
@@ -454,25 +468,39 @@ def report(fits, grid, corner, temp_c, netlist, folder):
         "large k, which restores its slope in V_A. The form is kept, with the parameters that the article "
         "names, and its values are local to each count. Do not read k and eta as device properties.",
         "",
+        "Count 1 fits worst. Its stages sit at 1.2 to 1.7 V, and a stage's open-circuit voltage there lies "
+        "about 0.3 V above a line through the origin in V_A, which the form cannot give, because its "
+        "open-circuit voltage is k V_A. The fit then trades the points of one stage voltage against another. "
+        "At some corners it runs to its linear limit (k and eta both very large, with the current almost "
+        "independent of V_D), which the model bench prints as it is. The model's count 1 is therefore "
+        "the least reliable of the four, and a count-1 figure of the model should be read with that in mind.",
+        "",
+        "The same runs give each stage's input conductance. Its in-phase RF current is close to a fixed "
+        "multiple of its output current (about 1.85 to 1.95 at tt for counts 2 to 4), in line with the "
+        "article's input-power relation, so the model takes the conductance from the fitted current and that "
+        "ratio rather than from the coarse table.",
+        "",
         "## Grid",
         "",
         f"Each point is a transient of {SETTLE_CYCLES + 2 * WINDOW_CYCLES} cycles at {RF_HZ / 1e6:g} MHz, "
         "with the drive from ideal sources at the stage's pins, bot and vss at 0 V and top held at V_D. "
         f"The current is averaged over the last {WINDOW_CYCLES} cycles, and the window before it must agree "
-        f"within {SETTLED_TOLERANCE:.0%} (of at least {WEIGHT_FLOOR:.0%} of the largest current). The same "
+        f"within {SETTLED_TOLERANCE:.0%} of the larger of the current and {SETTLED_FLOOR_A * 1e6:g} uA. A point "
+        "that has not settled is left out of the fits. The same "
         "window gives the stage's input conductance and capacitance, which the model uses to find the drive "
-        "from the source.",
+        f"from the source. A coarse grid comes first, and up to {BAND_PASSES} more runs place "
+        f"{BAND_POINTS} points across the fit window at each stage voltage that has fewer than three.",
         "",
         "| V_pin (V) | V_D (V) | V_A (V) | current (uA) | G (uS) | C (fF) |",
         "|---|---|---|---|---|---|",
     ]
     lines += [f"| {p:.3g} | {d:.3g} | {a:.3f} | {i * 1e6:.4g} | {g * 1e6:.4g} | {c * 1e15:.3g} |"
-              for p, d, a, i, g, c in zip(grid.v_pin, grid.v_d, grid.v_a, grid.current, grid.conductance,
-                                          grid.capacitance) if i > 0]
+              for p, d, a, i, g, c, settled in zip(grid.v_pin, grid.v_d, grid.v_a, grid.current, grid.conductance,
+                                                   grid.capacitance, grid.settled) if i > 0 and settled]
     lines += [
         "",
-        "Points where the stage delivers no current (its open-circuit voltage lies below V_D) are left out "
-        "of the table and of the fits.",
+        "Points where the stage delivers no current (its open-circuit voltage lies below V_D) and points "
+        "that had not settled are left out of the table.",
         "",
         "## Run",
         "",

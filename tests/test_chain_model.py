@@ -65,9 +65,11 @@ def synthetic_text():
     return json.dumps(synthetic_params(), indent=1) + "\n"
 
 
-def flat_params(tmp_path, ratio=1.0, g_s=0.0, c_f=0.0, c_feed_f=0.0, resistance=0.0, source=PLAIN_SOURCE):
+def flat_params(tmp_path, ratio=1.0, g_s=0.0, c_f=0.0, c_feed_f=0.0, resistance=0.0, source=PLAIN_SOURCE,
+                extra=None):
     """Synthetic parameters with flat drive tables on the plain 50 ohm source, for answers by hand."""
     data = synthetic_params()
+    data.update(extra or {})
     rows, columns = len(data["drive"]["v_pin"]), len(data["drive"]["v_d"])
     for key, value in (("ratio", ratio), ("g_s", g_s), ("c_f", c_f)):
         data["drive"][key] = [[value] * columns for _ in range(rows)]
@@ -230,6 +232,38 @@ def test_parked_stage_sits_at_its_open_circuit_voltage(tmp_path):
     params = flat_params(tmp_path, ratio=0.8)
     point = chain_model.operating_point(params, 0.0, 3, [1.2])
     assert point.v_parked[0] == pytest.approx(params.stage.k * 0.8 * point.v_pin[0], rel=1e-8)
+
+
+def test_each_count_takes_its_own_stage_law(tmp_path):
+    base = synthetic_params()["stage"]
+    doubled = dict(base, i_st=2 * base["i_st"])
+    params = flat_params(tmp_path, extra={"stage_by_count": {"1": base, "2": doubled, "3": base, "4": base}})
+    v_pin = math.sqrt(8 * 50 * 1e-3)
+    print("count 2 with twice the saturation current delivers twice as much as the shared law")
+    expected = 2 * chain_model.CHAINS[2] * stage_by_hand(params, v_pin, 0.6)
+    assert chain_model.rail_current(params, 0.0, 2, 1.2) == pytest.approx(expected, rel=1e-6)
+    assert chain_model.rail_current(params, 0.0, 4, 1.2) == pytest.approx(stage_by_hand(params, v_pin, 0.3), rel=1e-6)
+
+
+def test_missing_count_law_fails(tmp_path):
+    base = synthetic_params()["stage"]
+    with pytest.raises(chain_model.ModelError, match="stage_by_count"):
+        flat_params(tmp_path, extra={"stage_by_count": {"1": base, "2": base, "3": base}})
+
+
+def test_gamma_sets_the_conductance_from_the_current(tmp_path):
+    gamma = {str(count): 2.0 for count in (1, 2, 3, 4)}
+    params = flat_params(tmp_path, g_s=1.0, extra={"input_gamma": gamma})
+    point = chain_model.operating_point(params, 0.0, 4, [1.2])
+    print("four stages each take 2 x I_chain / V_pin, and the 1 S table is not read")
+    expected = 4 * 2.0 * point.i_chain[0] / point.v_pin[0]
+    assert point.admittance[0].real == pytest.approx(expected, rel=1e-6)
+
+
+def test_parked_stage_takes_the_measured_open_voltage(tmp_path):
+    params = flat_params(tmp_path, ratio=0.8, extra={"open_v": {"v_pin": [0.0, 4.0], "v_d": [0.0, 2.0]}})
+    point = chain_model.operating_point(params, 0.0, 3, [1.2])
+    assert point.v_parked[0] == pytest.approx(0.5 * point.v_pin[0], rel=1e-8)
 
 
 def test_drive_solution_matches_the_network(params):

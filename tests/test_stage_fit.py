@@ -126,7 +126,7 @@ def test_fit_rejects_currents_of_the_wrong_sign():
     chosen = stage_fit.count_points(grid, 4)
     v_a, v_d, current = grid.v_a[chosen], grid.v_d[chosen], grid.current[chosen]
     rising = stage_fit.stage_current(v_a, 0.8 - v_d, KNOWN["k"], KNOWN["eta"], KNOWN["i_st"], V_T)
-    with pytest.raises(StageFitError, match="no positive k and eta"):
+    with pytest.raises(StageFitError, match="falls with the stage voltage"):
         stage_fit.fit_stage(v_a, v_d, rising, V_T)
     with pytest.raises(StageFitError, match="no point delivers current"):
         stage_fit.fit_stage(v_a, v_d, -np.abs(current), V_T)
@@ -243,7 +243,7 @@ def test_deck_has_a_stage_for_each_point():
     deck = stage_fit.stage_deck(Path("/tmp/header.spice"), Path("/tmp/cells.spice"), v_pin, v_d)
     assert deck.count(" rect_stage\n") == len(v_pin)
     assert ".include /tmp/header.spice" in deck
-    assert "vn5 rfn5 0 sin(0 -0.275 9.15e+08)" in deck
+    assert "vn12 rfn12 0 sin(0 -0.275 9.15e+08)" in deck
     assert "set num_threads=1" in deck
     assert "/opt/pdk" not in deck
 

@@ -1,0 +1,15 @@
+PCE into 20 kohm against input power, four stages
+
+.param pin=-5
+.include $ROOT/spice/rect_core.spice
+.include $ROOT/benches/rf_source.inc
+
+xsource rf_p rf_n 0 sense_p sense_n rf_source_sensed pin_dbm={pin}
+xcore rf_p rf_n vrail 0 out4 gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 rect_core
+xdrive vrail vrail vrail 0 0 0 0 0 0 vrail vrail 0 out4
++ gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 stage_drive
+
+* start the rail near 30% of the input power into the load
+.param vstart={max(0.05, sqrt(0.3*20e3*1e-3*pow(10, pin/10)))}
+.include $ROOT/benches/pce.inc
+.end

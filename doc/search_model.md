@@ -19,7 +19,9 @@ where V_A is the drive amplitude at the devices and V_D the stage voltage. A cou
 
 A chain at the rail voltage V_rail runs at V_D = (V_rail + I_chain R_n)/n, where R_n is the series on-resistance of one chain's switches at count n. This is solved for V_D at each point, and the rail current is the number of chains times I_chain.
 
-The drive comes from the bench network. The model parses the elements of rf_source_sensed, solves the network by complex nodal analysis at 915 MHz, and reduces it to a Thevenin source at rf_p and rf_n. The core loads it with the sum of the four stages' admittances G + j w C, taken from the parameter file's tables at the pin amplitude and each stage's V_D, plus j w C_feed. The pin amplitude V_pin is the fixed point where the network and the core agree, and V_A = V_pin x ratio(V_pin, V_D). Lookups outside a table are clipped to its edge and counted.
+Each count has its own k, eta and I_ST, fitted over the stage voltages of its chains (doc/stage_fit.md), because no single set of values of the form follows the stage from the threshold to far above it.
+
+The drive comes from the bench network. The model parses the elements of rf_source_sensed, solves the network by complex nodal analysis at 915 MHz, and reduces it to a Thevenin source at rf_p and rf_n. The core loads it with the sum of the four stages' admittances G + j w C plus j w C_feed. C comes from the parameter file's table at the pin amplitude and each stage's V_D. G is gamma I_stage / V_pin, because a stage's in-phase RF current is close to a fixed multiple of its output current (gamma is about 1.9 at tt for counts 2 to 4), as the article's input-power relation has it. The measured table of G serves only where a file gives no gamma. The parked stage of count 3 sits at its measured open-circuit voltage (open_v). The pin amplitude V_pin is the fixed point where the network and the core agree, and V_A = V_pin x ratio(V_pin, V_D). Lookups outside a table are clipped to its edge and counted.
 
 The store follows
 
@@ -33,7 +35,10 @@ The file is JSON and belongs to one corner. Keys that the model does not know ar
 
 | key | unit | meaning |
 |---|---|---|
-| stage.k, stage.eta, stage.i_st, stage.v_t | -, -, A, V | the stage equation |
+| stage.k, stage.eta, stage.i_st, stage.v_t | -, -, A, V | the stage equation, for every count that stage_by_count does not give |
+| stage_by_count."1" to "4" | | the same four values for each count (optional) |
+| input_gamma."1" to "4" | - | in-phase RF current over output current of a stage, for each count (optional) |
+| open_v.v_pin, open_v.v_d | V | open-circuit stage voltage against the pin amplitude, for the parked stage (optional) |
 | drive.v_pin, drive.v_d | V | rows and columns of the drive tables |
 | drive.ratio | - | device amplitude over pin amplitude, one stage |
 | drive.g_s, drive.c_f | S, F | input conductance and capacitance of one stage between rf_p and rf_n |

@@ -1,0 +1,169 @@
+# vigor-tap datasheet
+
+vigor-tap is an RF energy-harvesting front end on SKY130. It takes 915 MHz RF between -12 and 0 dBm from a matched antenna and makes a rail of 1.2 to 1.8 V for a batteryless microcontroller. You connect the RF pins through a matching network, put a 1 uF store on vrail, and clock the stage search at 32.768 kHz. No other supply is needed, because every block runs from the rail that the rectifier makes.
+
+A four-stage cross-connected bridge rectifier charges the rail through a stage-select network. On a cold start all four stages are stacked. Once the power-on reset (POR) releases, the stage search steps down to the fewest stages that still hold the rail under the microcontroller's bursts, which raises the efficiency at high input power. A self-biased MOS-only reference serves two comparators of one topology, the POR and a rail-good flag that the search reads, and a diode-stack shunt clamp caps the rail.
+
+## Block diagram
+
+```
+ testbench: 50 ohm - balun - L-match (Q 30) - pads (2 nH, 200 fF) --> rf_p, rf_n
+ +--------------------------------------------------------------------------------------+
+ | vigor-tap                                                                            |
+ | rect_core:  rect_stage x4  +  stage_select  <----------------- rf_p, rf_n            |
+ |       | switch enables x10 (stage_drive)  |                                          |
+ | stage_search (SystemVerilog) <- clk       +--> vrail --+--> clamp                    |
+ |       ^ rail_good     ^ por_n (reset)                  +--> bias_ref --> vref, bias  |
+ | comparator (rail-good), comparator (POR) <-- rail_sense <--+                         |
+ +--------------------------------------------------------------------------------------+
+   vrail --> 1 uF store and microcontroller load
+```
+
+| block | source | function |
+|---|---|---|
+| rect_stage | xschem/rect_stage.sch | one cross-connected bridge stage: nfet_01v8_lvt in its own deep n-well, pfet_01v8, cap_mim_m3_1 coupling and storage capacitors |
+| stage_select | xschem/stage_select.sch | tap switches S1 to S4, transmission-gate chain switches C2 to C4 and ground switches G2 to G4 |
+| stage_drive | xschem/stage_drive.sch | gate drivers of the switches, vhigh (the higher of the rail and out4) and the no-supply detector |
+| bias_ref | xschem/bias_ref.sch | self-biased MOS-only reference with start-up and ref_ok |
+| rail_sense | xschem/rail_sense.sch | rail dividers of like lvt diodes: rail/4 for the POR, rail/5 for rail-good |
+| comparator | xschem/comparator.sch | continuous-time comparator with hysteresis and an enable, used for POR and rail-good |
+| clamp | xschem/clamp.sch | diode-stack trigger with a PTAT pull-down, driving a shunt |
+| rail_inv | xschem/rail_inv.sch | inverter on the rail at each input and output of the search logic |
+| rect_core | spice/rect_core.spice, layout/rect_core.tcl | four rect_stage and stage_select, drawn in Magic |
+| vigor_tap | spice/vigor_tap.spice | the core, its drivers, the reference, divider, both comparators and the clamp |
+| stage_search | rtl/stage_search.sv, flow/ | the stage search, placed and routed on sky130hd |
+
+Each leaf is a drawn xschem sheet with a symbol. The reason for each device's size is written beside it on the sheet.
+
+![rect_stage schematic](rect_stage_sheet.png)
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| rf_p, rf_n | in | differential RF input from the matching network |
+| vrail | out | harvested rail, 1.2 to 1.8 V, to the store and the load |
+| vss | | ground |
+| clk | in | search clock, 32.768 kHz |
+| por_n | out | power-on reset, low until the rail passes 1.09 V and the reference runs |
+| rail_good | out | high above 1.41 V, low below 1.38 V (tt) |
+| stages[2:0] | out | the stage count that the search has selected |
+| en_c2..en_c4, en_g2..en_g4, en_s1..en_s4 | internal | switch enables from stage_search to stage_drive, high = switch on |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| RF frequency | 915 MHz |
+| input power, available from a 50 ohm source | -12 to 0 dBm |
+| matching network | lumped lattice balun and L-match with inductor Q of 30, matched at -12 dBm into four stages at 1.25 V (benches/rf_source.inc) |
+| pad parasitics | 2 nH and 200 fF at each RF pin |
+| rail | 1.2 to 1.8 V |
+| store | 1 uF |
+| load | 1 uA asleep, 100 uA bursts of 1 ms every 100 ms |
+| temperature | 0 to 70 C |
+| search clock | 32.768 kHz |
+
+The match must be set for the extracted core. Its pins carry about 55 fF each, against about 20 fF in the schematic, and the current into 1.2 V at -10 dBm falls from 24.7 uA to 7.5 uA at tt when the same match drives the schematic instead.
+
+## Electrical characteristics
+
+The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and ff_hot (ff, 70 C, low resistors and capacitors). Each figure names its testbench, which you run with `signoff sim signoff/vigor_tap.toml BENCH --corner CORNER`, and the netlist it comes from: the extracted core (rect_core drawn and extracted, with the other blocks as schematics), the schematic, or the averaged model. Mismatch figures are 30 fixed-seed samples at each corner. Where a row runs at 0 and 70 C, the worse end is given. Min and max are over the three corners, and the mismatch rows over all 90 samples.
+
+| parameter | conditions | min | tt | max | unit | testbench | netlist |
+|---|---|---|---|---|---|---|---|
+| PCE at the RF pins | -5 dBm into 20 kohm, four stages | 33.2 | 37.9 | 41.9 | % | pce | extracted |
+| current into 1.2 V | -10 dBm, four stages | 22.0 | 24.7 | 26.1 | uA | irail10 | extracted |
+| current into 1.25 V | -12 dBm, four stages | 12.5 | 15.1 | 16.3 | uA | irail12 | extracted |
+| current into 1.2 V | -14 dBm, four stages | 5.70 | 8.10 | 9.13 | uA | irail14 | extracted |
+| POR release from 0 V | -5 dBm, 10 pF | 0.33 | 0.34 | 0.44 | us | porstart | extracted |
+| POR rising threshold | | 1.084 | 1.091 | 1.103 | V | thresholds | schematic |
+| POR rising threshold, mismatch | | 1.071 | | 1.131 | V | thresholds | schematic |
+| POR falling threshold | | 1.058 | 1.065 | 1.076 | V | model (sense run) | schematic |
+| rail-good falling threshold | | 1.363 | 1.375 | 1.397 | V | thresholds | schematic |
+| rail-good falling threshold, mismatch | | 1.334 | | 1.422 | V | thresholds | schematic |
+| rail-good rising threshold | | 1.394 | 1.408 | 1.431 | V | model (sense run) | schematic |
+| comparator delay, 0.1 V overdrive | POR, both edges | 0.24 | 0.35 | 0.58 | us | model (delay run) | schematic |
+| quiescent current | 1.2 V, reference, divider, comparators, clamp | | 641 | | nA | iq | schematic |
+| switch driver current | 1.2 V, four-stage word | 0.0002 | 0.026 | 1.99 | uA | model (leakage run) | schematic |
+| search logic leakage | Liberty of the nearest corner, 201 cells | 0.00001 | 0.0004 | 0.79 | uA | model (Yosys and Liberty) | synthesised |
+| reference settling after a rail ramp | fast and slow ramp | 0.42 | 0.42 | 0.85 | us | refstart | schematic |
+| clamp phase margin | 10 pF and 1 uF store | 56.5 | 57.9 | 90.0 | deg | clampstab | schematic |
+| rail with 0.6 mA in the clamp | 0 and 70 C | 1.665 | 1.801 | 1.821 | V | clampiv | schematic |
+| clamp current at 1.45 V | 0 and 70 C | 0.22 | 0.93 | 1.62 | uA | clampiv | schematic |
+| highest device voltage at 0 dBm | nine enable words, 0 and 70 C | 1.781 | 1.826 | 1.886 | V | stress | extracted |
+| largest on-switch drop | 3 uA, four stages | 0.5 | 1.3 | 4.1 | mV | drops | extracted switches |
+| largest on-switch drop | 0.6 mA, counts 1 to 4 | 35.8 | 37.0 | 40.9 | mV | drops | extracted switches |
+| lowest rail once rail-good rose | whole chain, cold start at -5 dBm | 1.251 | 1.339 | 1.339 | V | chain | extracted |
+| lowest rail under the search | -12 to 0 dBm, steps and burst phases | 1.271 | 1.360 | 1.360 | V | model | model |
+| settled count above the fewest that holds | -12 to 0 dBm | | 1 | 1 | stages | model | model |
+| model against transistors | current into 1.2 V at -10 dBm | 2.9 | 3.7 | 3.9 | % | model | model and extracted |
+| routed search, worst slack | slow and fast libraries, 5% derate | | 0.209 | | ns | flow | routed |
+
+The clamp rows and the stress row miss the specification's limits at 70 C (knee at most 1.75 V, stress at most 1.8 V) and at 0 C (leakage at most 1 uA at 1.45 V). The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.852 V at 0.6 mA and up to 3.79 uA at 1.45 V. The switch drivers draw 1.99 uA at ff_hot and the logic about 0.79 uA (its Liberty at 100 C), against a plan of 300 nA for both, and the model carries both currents.
+
+The extracted core against its schematic, both at the same match, by `signoff sim ... --schematic` for the schematic: PCE 37.9 / 33.2 / 41.9% extracted against 35.4 / 28.4 / 40.6% (tt / ss_cold / ff_hot). `drops` on the switches as extracted against their schematic: 37.0 / 40.9 / 35.8 mV against 41.5 / 45.2 / 41.2 mV at 0.6 mA. `stress`, worst of 0 and 70 C: 1.826 / 1.886 / 1.781 V with the extracted core against 1.840 / 1.897 / 1.798 V with its schematic. The blocks' shortest testbenches were also run at the crossings of the specified ranges (ss at 0 C with low passives, ff at 70 C on a 1.2 V rail with high passives, ss at 70 C and ff at 0 C), and doc/crossings.md holds each figure. Every block works there, and the two misses are the clamp's.
+
+![PCE and current against input power](sweeps.png)
+
+`make sweeps` runs the extracted core from -20 to 0 dBm in 2 dB steps at each corner, into 20 kohm for PCE and into a rail held at 1.2 V for the current. Into 20 kohm the rail passes 1.8 V above about -3 dBm (2.0 V at -2 dBm, 2.6 V at 0 dBm at tt), because that testbench has no clamp, so read the top of the PCE curve as the stage's, not as an operating point. The dashed line is the specification's 2.6 uA.
+
+![thresholds over corners and mismatch](thresholds.png)
+
+The thresholds of 30 mismatch samples at each corner, from `signoff sim signoff/vigor_tap.toml thresholds --corner tt,ss_cold,ff_hot --samples 30`, with the specification's windows dashed.
+
+## Stage search
+
+After reset the count is 4. After a dwell of rail-good high (8192 clock cycles, 250 ms) the count steps down by one. When rail-good falls, the count returns to four at once and the search remembers the count that failed. Once rail-good has been high for another dwell, the count moves to one above the failed count and the search settles. A fall of rail-good while settled starts a new search with the memory cleared. While settled with rail-good high, the search retries one count lower every 327680 cycles (10 s), so that it follows a rise of the input power. The timers are the parameters `DWELL_CYCLES` and `RETRY_CYCLES`.
+
+| count | chains | switches on |
+|---|---|---|
+| 4 | 1-2-3-4 | C2 C3 C4 S4 |
+| 3 | 1-2-3, stage 4 parked | C2 C3 G4 S3 |
+| 2 | 1-2 and 3-4 | C2 G3 C4 S2 S4 |
+| 1 | every stage alone | G2 G3 G4 S1 S2 S3 S4 |
+
+A change of count first adds the new count's tap switches for one cycle and then issues the new count's word, so every word held for a clock leaves each stage in a chain to a tap, parked on vss, or between two taps. The search issues nine words: the four counts, and the moves 4 to 3, 4 to 2, 3 to 4, 3 to 2 and 2 to 1 with the new taps added. With no supply the network rests in the four-stage state, and the search's reset gives the same state.
+
+![search on the model](search_model.png)
+
+The search in Icarus under cocotb, around the averaged model at tt (`model` testbench). The input climbs from -12 to 0 dBm in 1 dB steps, falls back, and jumps between -12 and 0 dBm, with the burst phase moved against each step down. At tt the fewest fixed count that holds the rail is 2 from -12 to -4 dBm and 1 above. The search settles at 2 throughout, and its retry of one stage every 10 s fails and returns to four for a moment, which the rail rides out above 1.36 V. The right-hand column is the cold start: four stages, then 3, 2 and a failing 1, the return to four, and the settled count of 2.
+
+![whole chain at tt](chain_typ.png)
+
+The whole chain in transistors (`chain_typ`, extracted core, with the search in Icarus through d_cosim and its timers set short): a cold start at -5 dBm, the POR release, the search stepping from four stages to one, the failure of one stage under the scaled bursts, the return to four and the settled count of two.
+
+## Averaged model
+
+The model (model/chain_model.py) follows the square-wave analysis of "Analysis and Design Methodology of RF Energy Harvesting Rectifier Circuit for Ultra-Low Power Applications" (Section II). One stage delivers I = (I_ST/2)[exp((k V_A - V_D)/(eta V_t)) - 1], a chain of n stages runs at V_D = (V_rail + I R_n)/n, and the drive V_A follows from the bench network and the core's admittance. The rail integrates the rectifier's current less the load, the quiescent current, the clamp and the drivers on the 1 uF store, one step a clock. Every parameter comes from runs of the blocks at the model's corner, which the `model` testbench makes before it runs the search: a grid of rect_stage, the drawn core at four stages for its feed capacitance and the drive at its devices, the switches' on-resistance, a slow rail sweep of the reference, divider, comparators and clamp, a step for the comparator delay, the drivers' current, and the logic's leakage from a Yosys synthesis and the kit's Liberty. doc/search_model.md describes the model and the search testbench, and doc/stage_fit.md the stage fit.
+
+The stage law is fitted once for each count, over the stage voltages of its chains and the chain currents that decide whether it holds. The fitted k and eta are far from the article's meaning (k near 1, eta the subthreshold slope factor), because the stage's devices run above threshold. The form is kept with its parameters, and the values are local to each count. Count 1 fits worst (rms error 34 to 61%), so its figures are the model's least reliable.
+
+| corner | count 4: k, eta, I_ST | rms error | count 1: k, eta | rms error | agreement at -10 dBm |
+|---|---|---|---|---|---|
+| tt | 3.93, 10.2, 0.92 nA | 15% | 0.92, 6.66 | 60% | 23.8 uA against 24.7 uA, 3.7% |
+| ss_cold | 4.19, 11.4, 0.14 nA | 20% | linear limit | 61% | 21.1 uA against 22.0 uA, 3.9% |
+| ff_hot | 2.88, 6.80, 8.6 nA | 21% | 0.83, very large | 34% | 26.8 uA against 26.1 uA, 2.9% |
+
+## Layout
+
+![rect_core layout](rect_core.png)
+
+rect_core measures 122.2 by 166.5 um (0.020 mm2). `layout/rect_core.tcl` draws it with the kit's device generators: the four stages stacked, each under its three MIM capacitors, with its rf_p and rf_n halves mirrored about the stage's centre line, and the tap, chain and ground switches in a column beside the stack between the vss and vrail straps. `signoff run signoff/rect_core.toml` checks DRC and LVS and simulates the extracted core.
+
+![stage_search layout](stage_search_layout.png)
+
+The stage search is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`). It holds 231 cells on a core of 5172 um2. Timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, its worst setup slack is 4.397 ns and its worst hold slack 0.209 ns. The setup figure is the 5 ns bound on the asynchronous rail_good and por_n, because every register path has the whole 30.5 us cycle. The detailed router leaves no violation.
+
+## Regenerating the figures
+
+| command | what it runs |
+|---|---|
+| `make test` | the Python tests and the whole sign-off of rect_core and vigor_tap, which prints every row |
+| `make fit` | the model testbench at tt, then doc/stage_fit.md from its stage grid |
+| `make sweeps` | the power sweeps of the extracted core at the three corners (about 15 minutes on 8 cores) |
+| `make datasheet` | sweeps.png, thresholds.png, search_model.png and chain_typ.png from the sign-off's run folders and the sweeps |
+| `make flow`, `make flow_png` | the routed search and its picture |
+| `make layout_png`, `make sheet_png` | the pictures of the drawn core and of two sheets |
+
+The plots in this document were drawn by `make datasheet` with `DATASHEET_VALUES=build/sim/thresholds_mc/spec/values.csv` and `DATASHEET_SEARCH=build/sim/model_tt/spec/model/tt/search/search_results.json`, from the `signoff sim` runs named above, and chain_typ.png by `make plots` from the last `chain_typ` run.
