@@ -21,7 +21,7 @@ The plan was reviewed before design work began, by reading and recomputing its b
      - 2.6 uA into 1.2 V only matches the average load, so the burst sawtooth takes the rail to 1.14 V at tt and lower at ff_hot.
      - fatal for search_rail_min
      - The rectifier is sized to carry the corner's average load at the sawtooth's mean of 1.25 V at -12 dBm. The leakage budget of drivers and logic at ff_hot is 300 nA.
-     - ``irail12`` (current into 1.25 V at -12 dBm) at each corner, row rect_m12dbm, and the ``model`` testbench at every corner: the search around the averaged model from -12 dBm with 100 uA bursts, the drivers' measured current included (row search_rail_min, 1.271 V at ff_hot, where the drivers draw 1.99 uA and the logic 0.79 uA)
+     - ``irail12`` (current into 1.25 V at -12 dBm) at each corner, row rect_m12dbm, and the ``model`` testbench at every corner: the search around the averaged model from -12 dBm with 100 uA bursts, the drivers' measured current included (row search_rail_min, 1.232 V at ff_hot, where the drivers draw 1.99 uA and the logic 0.79 uA)
    * - R3
      - With rail-good rising at 1.35 V it falls at 1.32 V, and a burst that starts there ends near 1.22 V, or below 1.2 V with the threshold error.
      - serious
@@ -98,7 +98,7 @@ The first cut, with every block in transistors, was then read as a designer read
      - The stage fit gives k = 4.74 and eta = 9.75, far from their physical meaning.
      - serious for the model
      - The stage is fitted once for each count, over the stage voltages of its chains, with the drive taken at the devices behind the coupling capacitors and scaled by the drawn core's own ratio. The values stay far from their physical meaning because the devices run above threshold, which doc/stage_fit.md states, and count 1 fits worst.
-     - the ``model`` testbench prints the fits at every corner, and row model_agreement compares the model with the drawn core at -10 dBm into 1.2 V (2.9 to 3.9%)
+     - the ``model`` testbench prints the fits at every corner, and row model_agreement compares the model with the drawn core at -10 dBm into 1.2 V (3.3 to 4.1%)
    * - B6
      - A 100 uA burst lasting three comparator delays droops the 150 pF chain store by 400 mV.
      - minor

@@ -29,6 +29,10 @@ HELD_AT_FOUR_DWELLS = 8
 # Each kind of failure is printed this many times at most, and counted every time
 REPORTED = 10
 
+# Stop the plan after this many failures. Each step of a search that cannot settle costs the whole
+# settling limit of simulated time, and the rest of the plan adds nothing to a figure that already fails.
+STOP_FAILURES = 20
+
 
 class Cosim:
     """The rail of the averaged model, stepped each clock with the count that the search's enables select."""
@@ -224,6 +228,9 @@ async def search_around_model(dut):
         print(f"search: step {number}/{len(steps)} at {cosim.now_ps() * 1e-12:.2f} s, {search_bench.describe(result)}"
               + ("" if not problems else " FAIL " + "; ".join(problems)), flush=True)
         p_from = step.p_dbm
+        if len(failures) >= STOP_FAILURES:
+            print(f"search: stopped after step {number} of {len(steps)} with {len(failures)} failures", flush=True)
+            break
 
     # Figures and record
     rail = cosim.rail

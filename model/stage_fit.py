@@ -32,8 +32,8 @@ BAND_POINTS = 5
 # own current alone would let those points dominate, so each weight has a floor of 1% of the largest.
 WEIGHT_FLOOR = 0.01
 
-SETTLE_CYCLES = 200
-WINDOW_CYCLES = 30
+SETTLE_CYCLES = 140
+WINDOW_CYCLES = 24
 BAND_PASSES = 3
 STEPS_PER_CYCLE = 50
 SETTLED_TOLERANCE = 0.01

@@ -40,10 +40,10 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 | search reset: unknown outputs, failures | 0, 0 | 0, 0 | | | rtl | RTL | met |
 | current into 1.2 V at -14 dBm (stretch) | at least 2.6 uA | 8.10 uA | 5.70 uA | 9.13 uA | irail14 | extracted core | met |
 | PCE at typical (stretch) | at least 30% | 37.9% | | | pce | extracted core | met |
-| lowest rail under the search, -12 to 0 dBm | at least 1.2 V | 1.360 V | 1.348 V | 1.271 V | model | model | met |
+| lowest rail under the search, -12 to 0 dBm | at least 1.2 V | 1.361 V | 1.348 V | 1.232 V | model | model | met |
 | settled count above the fewest that holds | at most 1 | 1 | 1 | 1 | model | model | met |
 | search self-check failures in cocotb | 0 | 0 | 0 | 0 | model | model, RTL | met |
-| model against transistors, into 1.2 V at -10 dBm | at most 10% | 3.7% | 3.9% | 2.9% | model | model, extracted core | met |
+| model against transistors, into 1.2 V at -10 dBm | at most 10% | 3.3% | 3.7% | 4.1% | model | model, extracted core | met |
 | routed search: worst slack, slow and fast, 5% derate | at least 0 ns | 0.209 ns | | | flow | routed | met |
 | routed search: violations after detailed routing | 0 | 0 | | | flow | routed | met |
 

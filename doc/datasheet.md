@@ -95,9 +95,9 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | largest on-switch drop | 3 uA, four stages | 0.5 | 1.3 | 4.1 | mV | drops | extracted switches |
 | largest on-switch drop | 0.6 mA, counts 1 to 4 | 35.8 | 37.0 | 40.9 | mV | drops | extracted switches |
 | lowest rail once rail-good rose | whole chain, cold start at -5 dBm | 1.251 | 1.339 | 1.339 | V | chain | extracted |
-| lowest rail under the search | -12 to 0 dBm, steps and burst phases | 1.271 | 1.360 | 1.360 | V | model | model |
+| lowest rail under the search | -12 to 0 dBm, steps and burst phases | 1.232 | 1.361 | 1.361 | V | model | model |
 | settled count above the fewest that holds | -12 to 0 dBm | | 1 | 1 | stages | model | model |
-| model against transistors | current into 1.2 V at -10 dBm | 2.9 | 3.7 | 3.9 | % | model | model and extracted |
+| model against transistors | current into 1.2 V at -10 dBm | 3.3 | 3.3 | 4.1 | % | model | model and extracted |
 | routed search, worst slack | slow and fast libraries, 5% derate | | 0.209 | | ns | flow | routed |
 
 The clamp rows and the stress row miss the specification's limits at 70 C (knee at most 1.75 V, stress at most 1.8 V) and at 0 C (leakage at most 1 uA at 1.45 V). The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.852 V at 0.6 mA and up to 3.79 uA at 1.45 V. The switch drivers draw 1.99 uA at ff_hot and the logic about 0.79 uA (its Liberty at 100 C), against a plan of 300 nA for both, and the model carries both currents.
@@ -106,7 +106,7 @@ The extracted core against its schematic, both at the same match, by `signoff si
 
 ![PCE and current against input power](sweeps.png)
 
-`make sweeps` runs the extracted core from -20 to 0 dBm in 2 dB steps at each corner, into 20 kohm for PCE and into a rail held at 1.2 V for the current. Into 20 kohm the rail passes 1.8 V above about -3 dBm (2.0 V at -2 dBm, 2.6 V at 0 dBm at tt), because that testbench has no clamp, so read the top of the PCE curve as the stage's, not as an operating point. The dashed line is the specification's 2.6 uA.
+`make sweeps` runs the extracted core from -20 to 0 dBm in 2 dB steps at each corner, into 20 kohm for PCE and into a rail held at 1.2 V for the current. Into 20 kohm the rail passes 1.8 V above about -3 dBm (2.0 V at -2 dBm, 2.6 V at 0 dBm at tt), because that testbench has no clamp, so the top of the PCE curve describes the rectifier alone, not an operating point. The dashed line is the specification's 2.6 uA.
 
 ![thresholds over corners and mismatch](thresholds.png)
 
@@ -137,13 +137,13 @@ The whole chain in transistors (`chain_typ`, extracted core, with the search in 
 
 The model (model/chain_model.py) follows the square-wave analysis of "Analysis and Design Methodology of RF Energy Harvesting Rectifier Circuit for Ultra-Low Power Applications" (Section II). One stage delivers I = (I_ST/2)[exp((k V_A - V_D)/(eta V_t)) - 1], a chain of n stages runs at V_D = (V_rail + I R_n)/n, and the drive V_A follows from the bench network and the core's admittance. The rail integrates the rectifier's current less the load, the quiescent current, the clamp and the drivers on the 1 uF store, one step a clock. Every parameter comes from runs of the blocks at the model's corner, which the `model` testbench makes before it runs the search: a grid of rect_stage, the drawn core at four stages for its feed capacitance and the drive at its devices, the switches' on-resistance, a slow rail sweep of the reference, divider, comparators and clamp, a step for the comparator delay, the drivers' current, and the logic's leakage from a Yosys synthesis and the kit's Liberty. doc/search_model.md describes the model and the search testbench, and doc/stage_fit.md the stage fit.
 
-The stage law is fitted once for each count, over the stage voltages of its chains and the chain currents that decide whether it holds. The fitted k and eta are far from the article's meaning (k near 1, eta the subthreshold slope factor), because the stage's devices run above threshold. The form is kept with its parameters, and the values are local to each count. Count 1 fits worst (rms error 34 to 61%), so its figures are the model's least reliable.
+The stage law is fitted once for each count, over the stage voltages of its chains and the chain currents that decide whether it holds. The fitted k and eta are far from the article's meaning (k near 1, eta the subthreshold slope factor), because the stage's devices run above threshold. The form is kept with its parameters, and the values are local to each count. Count 1 fits worst (rms error 32 to 61%), so its figures are the model's least reliable.
 
 | corner | count 4: k, eta, I_ST | rms error | count 1: k, eta | rms error | agreement at -10 dBm |
 |---|---|---|---|---|---|
-| tt | 3.93, 10.2, 0.92 nA | 15% | 0.92, 6.66 | 60% | 23.8 uA against 24.7 uA, 3.7% |
-| ss_cold | 4.19, 11.4, 0.14 nA | 20% | linear limit | 61% | 21.1 uA against 22.0 uA, 3.9% |
-| ff_hot | 2.88, 6.80, 8.6 nA | 21% | 0.83, very large | 34% | 26.8 uA against 26.1 uA, 2.9% |
+| tt | 3.91, 10.2, 0.95 nA | 15% | 0.92, 6.66 | 60% | 23.9 uA against 24.7 uA, 3.3% |
+| ss_cold | 4.21, 11.4, 0.14 nA | 20% | linear limit | 61% | 21.2 uA against 22.0 uA, 3.7% |
+| ff_hot | 2.58, 6.33, 15 nA | 22% | 0.83, very large | 32% | 27.1 uA against 26.1 uA, 4.1% |
 
 ## Layout
 
@@ -161,7 +161,7 @@ The stage search is placed and routed by the stock OpenROAD flow on sky130hd (`m
 |---|---|
 | `make test` | the Python tests and the whole sign-off of rect_core and vigor_tap, which prints every row |
 | `make fit` | the model testbench at tt, then doc/stage_fit.md from its stage grid |
-| `make sweeps` | the power sweeps of the extracted core at the three corners (about 15 minutes on 8 cores) |
+| `make sweeps` | the power sweeps of the extracted core at the three corners (about 20 minutes on 8 cores) |
 | `make datasheet` | sweeps.png, thresholds.png, search_model.png and chain_typ.png from the sign-off's run folders and the sweeps |
 | `make flow`, `make flow_png` | the routed search and its picture |
 | `make layout_png`, `make sheet_png` | the pictures of the drawn core and of two sheets |

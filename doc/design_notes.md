@@ -99,11 +99,11 @@ Each failure below was met while building the `model` testbench, and each figure
 
 | failure | cause | fix |
 |---|---|---|
-| One fit of the stage law over -14 to 0 dBm missed points by 50 to 70%, and by up to 220% at the low currents. | The stage's devices run above threshold over most of that range, so the current grows more slowly than any single exponential in the drive. | One fit for each count, over the stage voltages of its chains and the chain currents of 0.5 to 60 uA that decide whether it holds. Count 4 then fits within 15 to 21% rms. |
+| One fit of the stage law over -14 to 0 dBm missed points by 50 to 70%, and by up to 220% at the low currents. | The stage's devices run above threshold over most of that range, so the current grows more slowly than any single exponential in the drive. | One fit for each count, over the stage voltages of its chains and the chain currents of 0.5 to 60 uA that decide whether it holds. Count 4 then fits within 15 to 22% rms. |
 | The fitted law over-predicted the drawn core by 25% at the same pin drive. | The extracted core loads each stage's drains more than the stage's schematic does, so its devices see less drive (0.939 of the pin amplitude at tt against 0.957). | The law takes the drive at the devices, and the stage's table of device over pin amplitude is scaled by the drawn core's own ratio from its run at four stages. |
-| The model read 37% below the transistors at -10 dBm. | The input conductance came from a coarse table, and linear interpolation between 0.7 and 0.85 V put it 45% high, which pulled the drive down. | The conductance follows the fitted current: a stage's in-phase RF current is about 1.9 times its output current for counts 2 to 4. The model then reads 2.9 to 3.9% from the transistors. |
+| The model read 37% below the transistors at -10 dBm. | The input conductance came from a coarse table, and linear interpolation between 0.7 and 0.85 V put it 45% high, which pulled the drive down. | The conductance follows the fitted current: a stage's in-phase RF current is about 1.9 times its output current for counts 2 to 4. The model then reads 3.3 to 4.1% from the transistors. |
 | Count 3 delivered almost nothing in the model, and the search stayed at four stages where two held. | The parked stage sat at k V_A, and with the fitted k of 3.2 that is far above any real stage voltage, where the stage's capacitance is four times larger and detunes the match. | The parked stage sits at the open-circuit voltage measured on the stage grid. |
 | The fit failed at ss_cold for count 1 (no positive k and eta), and the coarse grid missed the fit window at ff_hot. | The starting scan did not reach the large saturation currents that an above-threshold fit needs, and at ff_hot the stage already carries 0.5 uA at the lowest drive of the grid. | The scan reaches the intercept of a plain fit of log I, candidates with a slope of the wrong sign are skipped, and the grid starts at 0.4 V. At ss_cold count 1 still runs to its linear limit, which doc/stage_fit.md states. |
-| With the planted rail-good tap, the model testbench stopped on a missing measure instead of reporting the rail. | The sense sweep started at 0.9 V, above the faulty rail-good threshold, and the delay step was placed around rail-good's thresholds. | The sweep starts at 0.6 V and takes the last rising edge (below about 0.4 V the outputs float near half the rail), and the delay is taken on the POR comparator. The fault then reads a rail of 1.06 V at tt. |
+| With the planted rail-good tap, the model testbench stopped on a missing measure instead of reporting the rail. | The sense sweep started at 0.9 V, above the faulty rail-good threshold, and the delay step was placed around rail-good's thresholds. | The sweep starts at 0.6 V and takes the last rising edge (below about 0.4 V the outputs float near half the rail), and the delay is taken on the POR comparator. The fault then reads a rail of 1.06 V at tt and 1.04 V at ff_hot, and the search bench stops after 20 failures. |
 
-The drivers of the switches (stage_drive) draw 26 nA at tt and 1.99 uA at ff_hot at 1.2 V, against a plan of 300 nA for drivers and logic at ff_hot. The search logic, synthesised by Yosys onto sky130_fd_sc_hd (201 cells), leaks 0.43 nA in the tt_025C_1v80 Liberty and 0.79 uA in ff_100C_1v65, the nearest library that is not cooler than 70 C. The model carries both currents, and the search still holds the rail at 1.271 V at ff_hot.
+The drivers of the switches (stage_drive) draw 26 nA at tt and 1.99 uA at ff_hot at 1.2 V, against a plan of 300 nA for drivers and logic at ff_hot. The search logic, synthesised by Yosys onto sky130_fd_sc_hd (201 cells), leaks 0.43 nA in the tt_025C_1v80 Liberty and 0.79 uA in ff_100C_1v65, the nearest library that is not cooler than 70 C. The model carries both currents, and the search still holds the rail at 1.232 V at ff_hot.

@@ -80,7 +80,7 @@ The plan starts cold at -12 dBm and climbs to 0 dBm in 1 dB steps. It then goes 
 
 After each step the bench waits for the search to settle and then holds for 0.5 s. The search has settled when its settled flag is high on a count's own word after it has searched or probed since the step. At one stage, which has no probe, the flag must stay high for a whole retry period. A search that holds four stages with its flag low for eight dwells is also taken as settled, because the rail has had eight chances to keep rail-good high for a dwell and has not. A step that has not settled after 40 s fails.
 
-Each step is checked for the rail falling below 1.2 V, a settled count more than one above the fewest holding count (four where no count holds), a failure to settle or a change of count within the hold, an unsafe word and an unknown output. Each failed check is one failure.
+Each step is checked for the rail falling below 1.2 V, a settled count more than one above the fewest holding count (four where no count holds), a failure to settle or a change of count within the hold, an unsafe word and an unknown output. Each failed check is one failure. The plan stops once 20 failures are counted, because each step of a search that cannot settle costs the whole 40 s settling limit and the figures already fail.
 
 ## Results
 
