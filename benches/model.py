@@ -310,17 +310,16 @@ def logic_leakage(folder, process):
 
 
 def agreement_run(folder, env, netlist_text):
-    """The drawn core through the bench network at -10 dBm into a rail held at 1.2 V, as irail10 runs it."""
-    lines = deck_head("* rect_core at -10 dBm into 1.2 V, four stages", env) + [
-        f".include {ROOT}/benches/rf_source.inc",
-        f"xsource rf_p rf_n 0 sense_p sense_n rf_source_sensed pin_dbm={AGREEMENT_DBM}",
-        f"xcore {CORE_PORTS}",
-        f"xdrive vrail vrail vrail 0 0 0 0 0 0 vrail {DRIVE_PORTS}",
-        f"vrail vrail 0 {AGREEMENT_RAIL_V}",
-        stack_ic(netlist_text, AGREEMENT_RAIL_V),
-        ".control", "set num_threads=1", "save i(vrail)", "tran 10p 250n 0 10p",
-        "meas tran irail avg i(vrail) from=150n to=237.43n", ".endc", ".end", ""]
-    return measures(run_deck(folder, "agreement", "\n".join(lines)), ["irail"], "agreement")["irail"]
+    """The irail10 deck itself, at the model's corner: the drawn core at -10 dBm into 1.2 V, four stages."""
+    deck = (ROOT / "benches" / "irail10.sp").read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)) for line in deck[1:] if "spice/rect_core.spice" not in line]
+
+    # Name the stages' inner nodes as the netlist does, which the sign-off does for its own decks
+    body = [re.sub(r"xcore\.xstage(\d)\.([ab])", lambda match: inner(netlist_text, int(match[1]), match[2]), line)
+            for line in body]
+    found = measures(run_deck(folder, "agreement", "\n".join(deck_head(f"* {deck[0]}", env) + body)), ["i_ua"],
+                     "agreement")
+    return found["i_ua"] * 1e-6
 
 
 # Parameters of the model
