@@ -56,11 +56,11 @@ The rows that the configuration adds for the plan's budgets and its review:
 | current into 1.25 V at -12 dBm | at least 3.2 uA | 15.1 uA | 12.5 uA | 16.3 uA | irail12 | extracted core | met |
 | clamp: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.683 / 1.801 V | 1.704 / 1.821 V | 1.665 / 1.786 V | clampiv | schematic | unmet at 70 C |
 | clamp: current at 1.45 V, 0 / 70 C | at most 1 uA | 0.93 / 0.39 uA | 0.49 / 0.22 uA | 1.62 / 0.67 uA | clampiv | schematic | unmet at ff_hot, 0 C |
-| clamp: rail at 0.6 mA, 30 samples at 0 and 70 C | at most 1.75 V | up to 1.833 V | up to 1.852 V | up to 1.820 V | clampiv | schematic | unmet, 30 of 60 samples out at each corner |
-| clamp: current at 1.45 V, 30 samples at 0 and 70 C | at most 1 uA | up to 2.17 uA | up to 1.15 uA | up to 3.79 uA | clampiv | schematic | unmet |
+| clamp: rail at 0.6 mA, 30 samples at 0 and 70 C | at most 1.75 V | up to 1.841 V | up to 1.860 V | up to 1.828 V | clampiv | schematic | unmet, 30 of 60 samples out at each corner |
+| clamp: current at 1.45 V, 30 samples at 0 and 70 C | at most 1 uA | up to 2.04 uA | up to 1.08 uA | up to 3.56 uA | clampiv | schematic | unmet |
 | clamp: ripple after current steps | at most 5 mV | 0.11 mV | 0.11 mV | 0.12 mV | clampstep | schematic | met |
 
-The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. It and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures.
+The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. It and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures.
 
 The model rows come from the `model` testbench, which runs the blocks at each corner, fits the averaged model, compares it with the drawn core at -10 dBm, and runs the search RTL in cocotb around it from -12 to 0 dBm. The flow rows come from `flow`, which routes the search through the stock OpenROAD flow on sky130hd.
 
