@@ -9,7 +9,9 @@ import numpy as np
 
 COLUMNS = ("time", "v(vrail)", "v(rail_good)", "v(en_s1)", "v(en_s2)", "v(en_s3)", "v(en_s4)")
 
-# Tap enables of each count (S1 S2 S3 S4), from the stage-select table
+# Tap enables of each count (S1 S2 S3 S4), from the stage-select table. A word between two counts decodes
+# to the count whose taps alone it has on (p8 as three, p1 and r1 as two) or to none, so a step down is
+# counted once, when the lower count's taps come on.
 COUNTS = {
     (0, 0, 0, 1): 4,
     (0, 0, 1, 0): 3,

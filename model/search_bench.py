@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 import shutil
 import sys
 import time
@@ -17,14 +16,8 @@ RTL = ROOT / "rtl" / "stage_search.sv"
 TOP = ROOT / "tests" / "cocotb" / "search_top.sv"
 RESULTS = "search_results.json"
 
-# en_s[4:1] are the low four bits of the word {en_c, en_g, en_s}
-TAP_MASK = 0b1111
 MAX_EXCESS = 1
-COUNTS = (1, 2, 3, 4)
-
-# The search steps down by one, returns to four from any count, and settles from four one above a failed
-# count (at two, three or four).
-SEARCH_MOVES = ((4, 3), (3, 2), (2, 1), (3, 4), (2, 4), (1, 4), (4, 2))
+FEWEST_COUNT = 2
 
 # Burst phases against each step down: at a burst's start, halfway through it, and halfway between bursts
 OFFSETS_S = (0.0, 0.0005, 0.05)
@@ -36,35 +29,45 @@ class BenchError(Exception):
 
 # Enable words
 
-def switch_words(path=RTL):
-    """Word {en_c, en_g, en_s} of each count, read from the search's switch_enables table."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such search RTL")
-    body = re.search(r"function\s+automatic\s+logic\s*\[9:0\]\s*switch_enables.*?endfunction", path.read_text(), re.S)
-    if not body:
-        raise BenchError(f"{path}: no switch_enables function")
-    words = {}
-    for label, c, g, s in re.findall(r"(3'd\d|default)\s*:\s*switch_enables\s*=\s*"
-                                     r"\{\s*3'b([01]{3})\s*,\s*3'b([01]{3})\s*,\s*4'b([01]{4})\s*\}", body[0]):
-        count = 4 if label == "default" else int(label[3:])
-        if count in words:
-            raise BenchError(f"{path}: count {count} appears twice in switch_enables")
-        words[count] = int(c + g + s, 2)
-    if sorted(words) != list(COUNTS):
-        raise BenchError(f"{path}: switch_enables gives counts {sorted(words)}, not 1 to 4")
-    if len(set(words.values())) != len(words):
-        raise BenchError(f"{path}: two counts share one word")
-    return words
+@dataclass(frozen=True)
+class Word:
+    name: str
+    word: int
+    count: int
 
 
-def bridge_words(words):
-    """Make-before-break words, the old count's word with the new count's taps added, for each move."""
-    bridges = {}
-    for old, new in SEARCH_MOVES:
-        if words[new] & TAP_MASK & ~words[old]:
-            bridges.setdefault(words[old] | (words[new] & TAP_MASK), (old, new))
-    return bridges
+# Every word that the search may issue, {en_c[4:2], en_g[4:2], en_s[4:1]}, with the count that the model runs
+# it at: its own for p0, p7 and p11, otherwise the lowest count of any move that passes through it.
+WORDS = (
+    Word("p0", 0b101_010_1010, 2), Word("p1", 0b001_010_1010, 2), Word("p2", 0b001_010_0010, 2),
+    Word("p3", 0b001_110_0010, 2), Word("p4", 0b001_100_0010, 2), Word("p5", 0b001_100_0110, 2),
+    Word("p6", 0b011_100_0110, 2), Word("p7", 0b011_100_0100, 3), Word("p8", 0b011_000_0100, 3),
+    Word("p9", 0b011_000_1100, 3), Word("p10", 0b111_000_1100, 2), Word("p11", 0b111_000_1000, 4),
+    Word("r1", 0b001_000_1010, 2), Word("r2", 0b001_000_1110, 2), Word("r3", 0b011_000_1110, 2),
+    Word("r4", 0b111_000_1110, 2),
+)
+COUNT_NAMES = {4: "p11", 3: "p7", 2: "p0"}
+
+# Changes between words that the search may make, one switch each, safe in both directions
+EDGES = ("p11 p10", "p10 p9", "p9 p8", "p8 p7", "p7 p6", "p6 p5", "p5 p4", "p4 p3", "p3 p2", "p2 p1", "p1 p0",
+         "p1 r1", "r1 r2", "r2 r3", "r3 r4", "r4 p10")
+
+
+def safe_words():
+    """Each safe word's Word, by its value."""
+    return {word.word: word for word in WORDS}
+
+
+def count_words():
+    """Word of each count that the search settles at."""
+    named = {word.name: word.word for word in WORDS}
+    return {count: named[name] for count, name in COUNT_NAMES.items()}
+
+
+def edges():
+    """Each edge as a frozen pair of word values."""
+    named = {word.name: word.word for word in WORDS}
+    return {frozenset(named[name] for name in edge.split()) for edge in EDGES}
 
 
 def word_of(en_c, en_g, en_s):
@@ -126,7 +129,8 @@ def step_failures(step, floor_v):
     if step.count - reference_count(step.fewest_count) > MAX_EXCESS:
         failures.append(f"the search settled at {step.count}, but {step.fewest_count} stages hold the rail")
     if step.unsafe_words:
-        failures.append(f"the search issued {step.unsafe_words} enable words outside the safe set")
+        failures.append(f"the search issued {step.unsafe_words} enable words outside the safe set or changes "
+                        "that are no edge between them")
     if step.unknown_outputs:
         failures.append(f"an output was unknown {step.unknown_outputs} times")
     return failures

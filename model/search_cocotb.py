@@ -42,14 +42,14 @@ class Cosim:
         self.params = params
         self.rail = Rail(params, step_s=STEP_S)
         self.anchor = self.rail.snapshot()
-        self.words = search_bench.switch_words()
-        self.counts = {word: count for count, word in self.words.items()}
-        self.bridges = search_bench.bridge_words(self.words)
+        self.safe = search_bench.safe_words()
+        self.edges = search_bench.edges()
+        self.counts = {word: count for count, word in search_bench.count_words().items()}
         self.outputs = (dut.en_c, dut.en_g, dut.en_s, dut.stages)
         self.watched = (*self.outputs, dut.search.settled)
         self.p_dbm = None
         self.count = 4
-        self.word = self.words[4]
+        self.word = search_bench.count_words()[4]
         self.settled = False
         self.left_settled = False
         self.count_changed = 0
@@ -125,16 +125,19 @@ class Cosim:
             return
         word = search_bench.word_of(*(value.to_unsigned() for value in values[:3]))
         if word != self.word:
-            self.word = word
-            if word in self.counts:
-                if self.counts[word] != self.count:
-                    self.count = self.counts[word]
-                    self.count_changed = self.rail.step
-            elif word not in self.bridges:
+            problem = ""
+            if word not in self.safe:
+                problem = "is not a safe word"
+            elif self.word in self.safe and frozenset((self.word, word)) not in self.edges:
+                problem = f"follows {self.safe[self.word].name} but is no edge from it"
+            if problem:
                 self.unsafe_words += 1
                 if self.unsafe_words <= REPORTED:
-                    print(f"search: FAIL enable word {word:010b} at {self.now_ps() * 1e-12:.6f} s is not a safe word",
-                          flush=True)
+                    print(f"search: FAIL enable word {word:010b} at {self.now_ps() * 1e-12:.6f} s {problem}", flush=True)
+            self.word = word
+            if word in self.safe and self.safe[word].count != self.count:
+                self.count = self.safe[word].count
+                self.count_changed = self.rail.step
         if bool(settled) != self.settled:
             self.flag_changed = self.rail.step
         self.settled = bool(settled)
@@ -163,11 +166,11 @@ class Cosim:
         self.left_settled = not self.settled
 
         # Settled means the settled flag is high on a count's own word, after a search or a probe since the
-        # step, or for a whole retry period at one stage, which has no probe. A search that holds four stages
+        # step, or for a whole retry period at the fewest count, which has no probe. A search that holds four stages
         # with the flag low for eight dwells is taken as settled at four.
         def settled_by():
             if self.settled and self.word in self.counts:
-                if self.left_settled or (self.count == 1 and rail.step - start >= self.retry):
+                if self.left_settled or (self.count == search_bench.FEWEST_COUNT and rail.step - start >= self.retry):
                     return "flag"
             elif (self.count == 4 and not self.settled and self.word in self.counts
                   and rail.step - max(start, self.count_changed, self.flag_changed) >= HELD_AT_FOUR_DWELLS * self.dwell):

@@ -20,17 +20,103 @@ module stage_search #(
     localparam logic [TIMER_BITS-1:0] DWELL_END = TIMER_BITS'(DWELL_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] RETRY_END = TIMER_BITS'(RETRY_CYCLES - 1);
 
-    // Switch enables of a count, {en_c, en_g, en_s}
-    function automatic logic [9:0] switch_enables(input logic [2:0] count);
+    // Count one stays a state of the network, but a single stage across the rail overstresses its own
+    // devices, so the search never goes below two.
+    localparam logic [2:0] FEWEST = 3'd2;
+
+    // Enable words {en_c, en_g, en_s} of the counts and of the paths between them
+    localparam logic [9:0] P0  = 10'b101_010_1010;
+    localparam logic [9:0] P1  = 10'b001_010_1010;
+    localparam logic [9:0] P2  = 10'b001_010_0010;
+    localparam logic [9:0] P3  = 10'b001_110_0010;
+    localparam logic [9:0] P4  = 10'b001_100_0010;
+    localparam logic [9:0] P5  = 10'b001_100_0110;
+    localparam logic [9:0] P6  = 10'b011_100_0110;
+    localparam logic [9:0] P7  = 10'b011_100_0100;
+    localparam logic [9:0] P8  = 10'b011_000_0100;
+    localparam logic [9:0] P9  = 10'b011_000_1100;
+    localparam logic [9:0] P10 = 10'b111_000_1100;
+    localparam logic [9:0] P11 = 10'b111_000_1000;
+    localparam logic [9:0] R1  = 10'b001_000_1010;
+    localparam logic [9:0] R2  = 10'b001_000_1110;
+    localparam logic [9:0] R3  = 10'b011_000_1110;
+    localparam logic [9:0] R4  = 10'b111_000_1110;
+
+    function automatic logic [9:0] count_word(input logic [2:0] count);
         case (count)
-            3'd1:    switch_enables = {3'b000, 3'b111, 4'b1111};
-            3'd2:    switch_enables = {3'b101, 3'b010, 4'b1010};
-            3'd3:    switch_enables = {3'b011, 3'b100, 4'b0100};
-            default: switch_enables = {3'b111, 3'b000, 4'b1000};
+            3'd2:    count_word = P0;
+            3'd3:    count_word = P7;
+            default: count_word = P11;
         endcase
     endfunction
 
-    localparam logic [9:0] TAPS = {3'b000, 3'b000, 4'b1111};
+    // Next word on the way to a count, one switch a clock. Every step is an edge of the path graph,
+    // so a move that is turned round part way (rail_good fell) stays on safe words.
+    function automatic logic [9:0] step_toward(input logic [9:0] word, input logic [2:0] count);
+        step_toward = P11;
+        case (count)
+            3'd2:
+                case (word)
+                    P11:     step_toward = P10;
+                    P10:     step_toward = P9;
+                    P9:      step_toward = P8;
+                    P8:      step_toward = P7;
+                    P7:      step_toward = P6;
+                    P6:      step_toward = P5;
+                    P5:      step_toward = P4;
+                    P4:      step_toward = P3;
+                    P3:      step_toward = P2;
+                    P2:      step_toward = P1;
+                    P1:      step_toward = P0;
+                    P0:      step_toward = P0;
+                    R1:      step_toward = P1;
+                    R2:      step_toward = R1;
+                    R3:      step_toward = R2;
+                    R4:      step_toward = R3;
+                    default: step_toward = P11;
+                endcase
+            3'd3:
+                case (word)
+                    P11:     step_toward = P10;
+                    P10:     step_toward = P9;
+                    P9:      step_toward = P8;
+                    P8:      step_toward = P7;
+                    P7:      step_toward = P7;
+                    P6:      step_toward = P7;
+                    P5:      step_toward = P6;
+                    P4:      step_toward = P5;
+                    P3:      step_toward = P4;
+                    P2:      step_toward = P3;
+                    P1:      step_toward = P2;
+                    P0:      step_toward = P1;
+                    R1:      step_toward = R2;
+                    R2:      step_toward = R3;
+                    R3:      step_toward = R4;
+                    R4:      step_toward = P10;
+                    default: step_toward = P11;
+                endcase
+            default:
+                case (word)
+                    P11:     step_toward = P11;
+                    P10:     step_toward = P11;
+                    P9:      step_toward = P10;
+                    P8:      step_toward = P9;
+                    P7:      step_toward = P8;
+                    P6:      step_toward = P7;
+                    P5:      step_toward = P6;
+                    P4:      step_toward = P5;
+                    P3:      step_toward = P4;
+                    P2:      step_toward = P3;
+                    P1:      step_toward = R1;
+                    P0:      step_toward = P1;
+                    R1:      step_toward = R2;
+                    R2:      step_toward = R3;
+                    R3:      step_toward = R4;
+                    R4:      step_toward = P10;
+                    default: step_toward = P11;
+                endcase
+        endcase
+    endfunction
 
     // Synchronise the release of reset
     logic [1:0] reset_sync;
@@ -63,11 +149,17 @@ module stage_search #(
     logic [2:0]            failed, failed_next;
     logic                  settled, settled_next;
     logic [TIMER_BITS-1:0] timer, timer_next;
+    logic [9:0]            word, word_next;
+    logic                  moving;
+
+    assign moving = word != count_word(count);
 
     // A failed count is held in failed (zero for none) only while the search waits at four
     // for the rail to recover. Every new search starts with it cleared, because a count
     // remembered from an earlier search would send the search back to a count that the
-    // present input power can no longer hold.
+    // present input power can no longer hold. A move cut short by rail_good counts as a
+    // failure of the count that it was moving to. The dwell and the retry interval are
+    // timed from the clock on which the enables reach the count's word.
     always_comb begin
         count_next   = count;
         failed_next  = failed;
@@ -84,8 +176,10 @@ module stage_search #(
                 count_next  = 3'd4;
                 failed_next = (failed == 3'd0 || count < failed) ? count : failed;
             end
+        end else if (moving) begin
+            timer_next = '0;
         end else if (settled) begin
-            if (count == 3'd1) begin
+            if (count == FEWEST) begin
                 timer_next = timer;
             end else if (timer == RETRY_END) begin
                 count_next   = count - 1'b1;
@@ -98,7 +192,7 @@ module stage_search #(
                 count_next   = (failed >= 3'd3) ? 3'd4 : failed + 1'b1;
                 failed_next  = 3'd0;
                 settled_next = 1'b1;
-            end else if (count == 3'd1) begin
+            end else if (count == FEWEST) begin
                 settled_next = 1'b1;
             end else begin
                 count_next = count - 1'b1;
@@ -106,38 +200,26 @@ module stage_search #(
         end
     end
 
-    // Add the new count's taps for one cycle before the chain and ground switches move.
-    // Every word that is held for a clock then leaves each stage in a chain to a tap,
-    // parked on vss, or between two taps. Dropping a tap or a chain switch for a clock
-    // instead lets a stage stack its open-circuit voltage above the rail.
-    logic [9:0] enables, target, enables_next;
-
-    assign enables = {en_c, en_g, en_s};
-    assign target  = switch_enables(count_next);
-
-    always_comb
-        if ((target & TAPS & ~enables) != '0)
-            enables_next = enables | (target & TAPS);
-        else
-            enables_next = target;
+    assign word_next = step_toward(word, count_next);
 
     // Register the state
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            count              <= 3'd4;
-            failed             <= 3'd0;
-            settled            <= 1'b0;
-            timer              <= '0;
-            {en_c, en_g, en_s} <= switch_enables(3'd4);
+            count   <= 3'd4;
+            failed  <= 3'd0;
+            settled <= 1'b0;
+            timer   <= '0;
+            word    <= P11;
         end else begin
-            count              <= count_next;
-            failed             <= failed_next;
-            settled            <= settled_next;
-            timer              <= timer_next;
-            {en_c, en_g, en_s} <= enables_next;
+            count   <= count_next;
+            failed  <= failed_next;
+            settled <= settled_next;
+            timer   <= timer_next;
+            word    <= word_next;
         end
     end
 
+    assign {en_c, en_g, en_s} = word;
     assign stages = count;
 
 endmodule

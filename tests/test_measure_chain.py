@@ -108,6 +108,50 @@ def test_round_trip_through_a_file(tmp_path):
     assert figures["steps_down"] == 1
 
 
+# Taps S1 to S4 of each word that the search issues
+WORD_TAPS = {"p0": (0, 1, 0, 1), "p1": (0, 1, 0, 1), "p2": (0, 1, 0, 0), "p3": (0, 1, 0, 0), "p4": (0, 1, 0, 0),
+             "p5": (0, 1, 1, 0), "p6": (0, 1, 1, 0), "p7": (0, 0, 1, 0), "p8": (0, 0, 1, 0), "p9": (0, 0, 1, 1),
+             "p10": (0, 0, 1, 1), "p11": (0, 0, 0, 1), "r1": (0, 1, 0, 1), "r2": (0, 1, 1, 1), "r3": (0, 1, 1, 1),
+             "r4": (0, 1, 1, 1)}
+
+
+def paths_table(clock_us=0.05, rail_v=1.5):
+    """A chain table from tests/cases/chain_paths.txt, one word a clock, with rail_good high from the third clock."""
+    words = (CASES / "chain_paths.txt").read_text().split()
+    time = np.arange(len(words)) * clock_us
+    table = {"time": time * 1e-6, "v(vrail)": np.full(len(words), rail_v)}
+    table["v(rail_good)"] = np.where(np.arange(len(words)) >= 2, rail_v, 0.0)
+    for k in range(4):
+        table[f"v(en_s{k + 1})"] = np.array([WORD_TAPS[word][k] for word in words]) * rail_v
+    return words, table
+
+
+def test_steps_down_along_the_paths_of_the_search():
+    print("walking the paths 4 to 3 to 2 to 4, and moves cut short at p4, p8 and p1")
+    words, table = paths_table()
+    counts = measure_chain.decode_counts(table)
+    decoded = {word: set(counts[[i for i, name in enumerate(words) if name == word]]) for word in set(words)}
+    print("decoded counts: " + ", ".join(f"{word} {sorted(values)}" for word, values in sorted(decoded.items())))
+    assert decoded["p11"] == {4} and decoded["p7"] == {3} and decoded["p0"] == {2}
+    assert decoded["p8"] == {3} and decoded["p1"] == decoded["r1"] == {2}
+    for word in ("p2", "p3", "p4", "p5", "p6", "p9", "p10", "r2", "r3", "r4"):
+        assert decoded[word] == {0}
+
+    # Four full steps down, none for the return from two or the cut at p4, and one each for the cuts at p8
+    # and p1, where the lower count's taps alone had come on
+    figures = measure_chain.chain_figures(table)
+    assert figures["steps_down"] == 7
+    assert figures["final_stages"] == 3
+
+
+def test_return_from_two_is_no_step():
+    words, table = paths_table()
+    end = words.index("r4") + 3
+    figures = measure_chain.chain_figures({name: column[:end] for name, column in table.items()})
+    assert figures["steps_down"] == 2
+    assert figures["final_stages"] == 4
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(ChainError, match="no such table"):
         measure_chain.read_table(tmp_path / "absent.dat")

@@ -28,8 +28,8 @@ def step(count, fewest, rail_min_v=1.3, settled_by="flag", unsafe=0, unknown=0):
 
 # Enable words
 
-def test_count_words_come_from_the_search():
-    assert search_bench.switch_words() == COUNT_WORDS
+def test_count_words_match_the_stage_select_table():
+    assert search_bench.count_words() == {count: COUNT_WORDS[count] for count in (2, 3, 4)}
 
 
 def test_fields_of_a_word_are_in_port_order():
@@ -37,33 +37,35 @@ def test_fields_of_a_word_are_in_port_order():
     assert search_bench.word_of(0b000, 0b111, 0b1111) == COUNT_WORDS[1]
 
 
-def test_bridge_words_add_the_new_taps_to_the_old_word():
-    bridges = search_bench.bridge_words(COUNT_WORDS)
-    print("the search's make-before-break words: " + ", ".join(f"{word:010b}" for word in sorted(bridges)))
-    assert bridges == {
-        0b111_000_1100: (4, 3),
-        0b011_100_1110: (3, 2),
-        0b101_010_1111: (2, 1),
-        0b011_100_1100: (3, 4),
-        0b111_000_1010: (4, 2),
-    }
-    assert len(set(bridges) | set(COUNT_WORDS.values())) == 9
+def test_sixteen_safe_words_without_count_one_or_the_old_bridges():
+    safe = search_bench.safe_words()
+    print("safe words: " + ", ".join(f"{word.name} {value:010b}" for value, word in safe.items()))
+    assert len(safe) == 16
+    assert COUNT_WORDS[1] not in safe
+    # the old bridge words of 3 to 2 (stage 4 alone between G4 and S4), 2 to 1, 3 to 4 and 4 to 2
+    for bridge in (0b011_100_1110, 0b101_010_1111, 0b011_100_1100, 0b111_000_1010):
+        assert bridge not in safe
+    # C2 is on in every word, G2 and S1 never
+    assert all(value & (1 << 7) and not value & (1 << 4) and not value & 1 for value in safe)
 
 
-def test_missing_or_garbled_search_fails(tmp_path):
-    with pytest.raises(BenchError, match="no such search RTL"):
-        search_bench.switch_words(tmp_path / "absent.sv")
-    text = (ROOT / "rtl" / "stage_search.sv").read_text()
-    copy = tmp_path / "stage_search.sv"
-    copy.write_text(text.replace("3'd2:", "3'd3:"))
-    with pytest.raises(BenchError, match="count 3 appears twice"):
-        search_bench.switch_words(copy)
-    copy.write_text(text.replace("3'd2:", "// 3'd2 dropped\n            3'd7:"))
-    with pytest.raises(BenchError, match=r"counts \[1, 3, 4, 7\]"):
-        search_bench.switch_words(copy)
-    copy.write_text(text.replace("switch_enables", "enables_of"))
-    with pytest.raises(BenchError, match="no switch_enables"):
-        search_bench.switch_words(copy)
+def test_every_edge_changes_one_switch_and_joins_the_paths():
+    edges = search_bench.edges()
+    assert len(edges) == 16
+    assert all(bin(a ^ b).count("1") == 1 for a, b in map(tuple, edges))
+    named = {word.name: value for value, word in search_bench.safe_words().items()}
+    assert frozenset((named["p1"], named["r1"])) in edges
+    assert frozenset((named["r4"], named["p10"])) in edges
+    # one switch apart but no edge: S2 added to p9 is r3
+    assert bin(named["p9"] ^ named["r3"]).count("1") == 1
+    assert frozenset((named["p9"], named["r3"])) not in edges
+
+
+def test_words_between_counts_run_the_model_at_the_lower_count():
+    counts = {word.name: word.count for word in search_bench.WORDS}
+    assert (counts["p11"], counts["p7"], counts["p0"]) == (4, 3, 2)
+    assert counts["p8"] == counts["p9"] == 3
+    assert {counts[name] for name in ("p1", "p2", "p3", "p4", "p5", "p6", "p10", "r1", "r2", "r3", "r4")} == {2}
 
 
 # Plan
@@ -183,9 +185,11 @@ def test_short_plan_runs_the_search_around_the_model(tmp_path):
     print("\n".join(line for line in done.stdout.splitlines() if line.startswith("search")))
     assert done.returncode == 0, done.stderr[-2000:]
     data = search_bench.read_results(tmp_path / "search_results.json")
-    assert [row["count"] for row in data["steps"]] == [4, 2, 1, 4]
+    assert [row["count"] for row in data["steps"]] == [4, 2, 2, 4]
     assert data["search_failures"] == 0
-    assert data["search_excess_stages"] == 0
+    # at 0 dBm one stage holds, and the search stops at its floor of two
+    assert [row["fewest_count"] for row in data["steps"]][2] == 1
+    assert data["search_excess_stages"] == 1
     assert 1.25 < data["search_rail_min_v"] < 1.35
     assert data["simulated_s"] > 15
 

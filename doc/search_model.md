@@ -74,13 +74,13 @@ You run the whole bench with
 
     python3 -m model.search_bench --params PARAMS.json --out DIR
 
-It compiles the search with tests/cocotb/search_top.sv, which holds the 32.768 kHz clock, and runs model/search_cocotb.py in Icarus. The search keeps its product timers (a dwell of 8192 cycles and a retry of 327680). The model runs ahead to its next output edge and the simulator wakes only for that edge or for a change of the search's outputs, so Python does no work on a clock where nothing happens. The model still takes one step per clock. Each change of the enables is decoded to a count. The words of the four counts and the five make-before-break words (the old count's word with the new count's taps, for the moves that the search makes) are read from switch_enables in the RTL. Any other word is a failure. During a make-before-break cycle the model keeps the old count.
+It compiles the search with tests/cocotb/search_top.sv, which holds the 32.768 kHz clock, and runs model/search_cocotb.py in Icarus. The search keeps its product timers (a dwell of 8192 cycles and a retry of 327680). The model runs ahead to its next output edge and the simulator wakes only for that edge or for a change of the search's outputs, so Python does no work on a clock where nothing happens. The model still takes one step per clock. Each change of the enables is decoded to a word. The bench holds its own table of the sixteen words that the search may issue (the words of counts 4, 3 and 2, p11, p7 and p0, and the words on the paths between them) and of the sixteen edges between them, each of which changes one switch. A word outside the table, or a change between two words that is no edge, is a failure. A word between two counts runs the model at the lowest count of any move that passes through it: three for p8 and p9, and two for every other word between counts, p10 included because the return from two passes through it. Every word lasts one clock (30.5 us), so this choice moves the rail by well under a millivolt.
 
 The plan starts cold at -12 dBm and climbs to 0 dBm in 1 dB steps. It then goes down to -12 dBm in 1 dB steps, jumps to 0 dBm, drops to -12 dBm and jumps back, once for each of three burst phases. Every step down is applied at the start of a burst, halfway through one, or halfway between two. `--plan short` runs four steps, which the tests use.
 
-After each step the bench waits for the search to settle and then holds for 0.5 s. The search has settled when its settled flag is high on a count's own word after it has searched or probed since the step. At one stage, which has no probe, the flag must stay high for a whole retry period. A search that holds four stages with its flag low for eight dwells is also taken as settled, because the rail has had eight chances to keep rail-good high for a dwell and has not. A step that has not settled after 40 s fails.
+After each step the bench waits for the search to settle and then holds for 0.5 s. The search has settled when its settled flag is high on a count's own word after it has searched or probed since the step. At two stages, the fewest that the search issues and so without a probe, the flag must stay high for a whole retry period. A search that holds four stages with its flag low for eight dwells is also taken as settled, because the rail has had eight chances to keep rail-good high for a dwell and has not. A step that has not settled after 40 s fails.
 
-Each step is checked for the rail falling below 1.2 V, a settled count more than one above the fewest holding count (four where no count holds), a failure to settle or a change of count within the hold, an unsafe word and an unknown output. Each failed check is one failure. The plan stops once 20 failures are counted, because each step of a search that cannot settle costs the whole 40 s settling limit and the figures already fail.
+Each step is checked for the rail falling below 1.2 V, a settled count more than one above the fewest holding count (four where no count holds), a failure to settle or a change of count within the hold, an unsafe word or change and an unknown output. The fewest holding count is taken over all four fixed counts, count 1 included, although the search stops at two. Where one stage holds the rail, a search settled at two is therefore one stage above it. Each failed check is one failure. The plan stops once 20 failures are counted, because each step of a search that cannot settle costs the whole 40 s settling limit and the figures already fail.
 
 ## Results
 
