@@ -18,7 +18,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* failed"; rm -f $@; exit 1; }
 
 # Short timers for the transistor chain runs, in clock cycles
-RTL_DWELL ?= 32
+RTL_DWELL ?= 80
 RTL_RETRY ?= 400
 
 rtl:
@@ -50,10 +50,24 @@ sweeps: all
 pytest:
 	python3 -m pytest -q tests
 
-# the drawn core's DRC, LVS and extraction, every check of the sign-off, then the open items and the run times of each bench
+# The drawn blocks' own configurations run beside vigor_tap's, each into its own log, and
+# their logs are printed once vigor_tap's run has ended.
+ANALOG_CONFIGS := signoff/rect_core.toml signoff/stage_select.toml
+
+# every check of the sign-off, then the open items and the run times of each bench
 signoff: all
-	@status=0; signoff run signoff/rect_core.toml || status=$$?; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(ANALOG_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; \
 	signoff run signoff/vigor_tap.toml || status=$$?; \
+	wait; \
+	for config in $(ANALOG_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		test "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== time steps and CPU of each bench run"; \
 	bash benches/run_times.sh build/signoff/vigor_tap/spec || status=1; \

@@ -18,8 +18,8 @@ vclk clk_src 0 pulse(0 1.8 0 2n 2n {clk_period/2 - 2n} {clk_period})
 rclk clk_src clk 1k
 
 * scaled store and microcontroller: asleep, with bursts
-* A burst lasts longer than the rail-good comparator's delay, and its charge droops the
-* scaled store by 100 mV, as a 1 ms burst of 100 uA droops 1 uF.
+* A burst lasts at least the comparators' delay at the slow corner (0.58 us), and its
+* charge droops the scaled store by 100 mV, as a 1 ms burst of 100 uA droops 1 uF.
 * The load fades out below 0.3 V, as a real one does, so that the operating point
 * and the cold start begin at 0 V rather than with the rail pulled below ground.
 cstore vrail 0 {cstore}
