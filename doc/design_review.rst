@@ -77,8 +77,8 @@ The first cut, with every block in transistors, was then read as a designer read
    * - B1
      - For one clock after a change of count the search enabled only the switches that both counts share. At tt, 0 dBm, on 100 nF at 1.74 V, the 4-to-3 break word (C2 and C3 alone) took out3 to 2.42 V and out4 to 2.33 V.
      - fatal
-     - A change of count first adds the new count's taps for one cycle, then issues the new count's word, so every word held for a clock leaves each stage in a chain to a tap, parked on vss, or between two taps. The chain switch drivers turn off within about 2 ns and the ground switch drivers turn on over about 20 ns, so the swap shorts no tapped output.
-     - ``stress`` holds the nine words that the search issues at 0 dBm at every corner and at 0 and 70 C (row stress_0dbm), and ``rtl`` fails on any issued word outside those nine. ``chain`` covers the changes at -5 dBm.
+     - The first fix added the new count's taps for one cycle before the swap, which C1 and C2 then showed unsafe at 0 dBm (a stage alone across the rail, and a newly parked stage left floating). The search now moves through its safe words one switch a clock, and each move waits a dwell until the moving stage's free end has settled (C2, D1).
+     - ``stress`` holds every word that the search issues at 0 dBm, with the rail where the clamp holds it, and takes the peak through every change between them, at every corner at 0 and 70 C (row stress_0dbm). ``rtl`` fails on any issued word outside the safe set. ``chain`` covers the changes at -5 dBm. Until the rebuilt ``stress`` ran, the held words were judged on the rail's start level only (C3).
    * - B2
      - The clamp's knee rises about 1.7 mV/K. ``stress`` at ss, 70 C read 1.883 V, and ``clampiv`` at ff, 0 C leaked 1.66 uA at 1.45 V.
      - serious
@@ -102,5 +102,94 @@ The first cut, with every block in transistors, was then read as a designer read
    * - B6
      - A 100 uA burst lasting three comparator delays droops the 150 pF chain store by 400 mV.
      - minor
-     - The chain bursts last 0.3 us, longer than the rail-good comparator's delay, at 50 uA, so each droops the 150 pF store by 100 mV, as a 1 ms burst of 100 uA droops 1 uF.
+     - Each chain burst lasts 0.6 us at 25 uA, at least the slower comparator's delay at the slow corner (C8), and droops the 150 pF store by 100 mV, as a 1 ms burst of 100 uA droops 1 uF.
      - ``chain`` at every corner and ``chain_typ`` at tt (rows function, function_search and function_typ)
+
+The corners, the drawn core and the averaged model were then read the same way, with a run at tt that held the rail stiff at 1.72 V at 0 dBm and applied the search's words to the extracted core and stage_drive. These findings are C1 to C8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At tt and 0 dBm with the rail at 1.72 V, count 1 held puts 1.84 V steady (1.99 V peak) between stage 3's inner nodes a and b, and the 3-to-2 bridge word leaves stage 4 alone between G4 and S4 with 2.16 V from a to b.
+     - serious
+     - The search issues counts 4, 3 and 2 only, and no word that it issues leaves one stage alone between vss and a tap. Its floor is two stages wherever count 1 was the fewest.
+     - ``stress`` judges every terminal pair of every device of the four stages and the ten switches in every issued word (row stress_0dbm), and ``rtl`` fails on any issued word outside the safe set
+   * - C2
+     - In the same run the 4-to-3 move leaves bot4 floating while C4 and S4 open, so out4 reaches 1.948 V for 3.2 ns, and the 3-to-2 move kicks bot4 to -0.20 V. Each edge kicks the ground switches' gates about 0.15 V past the rails.
+     - serious
+     - A stage that leaves or joins a chain moves one end at a time, one switch change a clock, and each move waits until its free end has settled to the stage's own open-circuit voltage (D1). The drivers' edges are slowed so that no gate leaves the rails.
+     - ``stress`` follows every change of the search's paths (4 to 3, 3 to 2, 2 back to 4) with the peak taken through each change, and prints each stage's top-to-bottom voltage after every move
+   * - C3
+     - The old ``stress`` started the rail at 1.72 V on 30 pF and judged 150 to 400 ns later. At 0 C the rail had collapsed to 0.98 to 1.49 V, so that half of the row could not fail, and at 70 C the figure held part of an overshoot.
+     - serious
+     - ``stress`` finds the rail within its own run from the rectifier's current at 0 dBm and the clamp's DC curve at that corner and temperature, prints the rail and a settling figure, and fails a run that has not settled. The README and the datasheet claim no stress figure that this bench has not made.
+     - row stress_0dbm at every corner at 0 and 70 C, and the pytest cases of the stress measurement
+   * - C4
+     - The stage law returns -I_ST/2 below turn-on, so count 1's probes drain the model's rail (-22 uA at -12 to -8 dBm into 1.2 V), and each probe meets the bursts at one phase.
+     - serious
+     - Count 1 is gone from the search, which removes the failing probe. The stage law that carries only leakage below turn-on, and the phase sweep at every probe, are open work.
+     - open: row search_rail_min covers the search as it now stands, and the new law and phase sweep have no test yet
+   * - C5
+     - The model is compared with the transistors only at count 4 and -10 dBm, while the search decides at counts 2 and 3.
+     - serious for the model rows
+     - Open: agreement runs at counts 3 and 2 at each corner, each a row of the project's configuration.
+     - open: row model_agreement covers count 4 only
+   * - C6
+     - CI took 49 minutes on a clean clone, because the longest benches started last.
+     - serious for CI
+     - The chain rows start first and the model rows next. ``chain_typ`` stops once the search has settled, and the drawn blocks' configurations run beside vigor_tap's.
+     - the wall time of ``.ci/run`` on a fresh clone, and the time steps and CPU of every bench printed after the sign-off
+   * - C7
+     - stage_select is drawn alone and simulated extracted by ``drops``, but no configuration judged its DRC and LVS.
+     - minor
+     - ``signoff/stage_select.toml`` of kind analog signs off the switches alone, with the drop at 0.6 mA as its row.
+     - ``signoff run signoff/stage_select.toml`` in CI (DRC, LVS and row switch_drop_0p6ma)
+   * - C8
+     - The chain bursts lasted 0.3 us, while the comparators take 0.35 us at tt and 0.58 us at the slow corner.
+     - minor
+     - Each burst lasts 0.6 us at 25 uA, so the 150 pF store still droops 100 mV.
+     - ``chain`` at every corner and ``chain_typ`` at tt (rows function, function_search and function_typ)
+
+The amended plan was read once more for faults between its parts. These findings are D1 to D5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Closing G4 while S4 is still on puts stage 4 alone between vss and a tap, and its storage capacitor then holds about 1.7 V across the parked stage. Releasing the bottom first lets the stage pump out4 above the rail.
+     - serious
+     - The 4-to-3 move opens C4, waits until bot4 has fallen to the rail less the stage's open-circuit voltage, then opens S4 and only then closes G4. The other moves follow the same rule.
+     - ``stress`` prints each stage's top-to-bottom voltage after every move, and ``rtl`` checks that each issued word differs from the last by one switch and follows a dwell
+   * - D2
+     - No row bounded the rail on a cold start, and the drift-nulled clamp peaked at 1.94 V in ``porstart`` at ff_hot. A clamp that shuts off without bias would pass a one-sided fail-safe row.
+     - serious
+     - Project rows hold the peak of the rail and of every stage output in ``porstart`` at most 1.8 V at every corner at 0 and 70 C, and the clamp with its bias absent at most 1 uA at 1.45 V and at most 1.75 V at 0.6 mA.
+     - rows porstart_peak, clamp_failsafe_leakage and clamp_failsafe_knee
+   * - D3
+     - The drivers draw 1.99 uA and the logic 0.79 uA at ff_hot against a plan of 300 nA, and search_rail_min reads 1.232 V there, 32 mV above its floor.
+     - serious
+     - The budget table carries the measured currents. Holding drivers and logic at most 2.8 uA at ff_hot as a row, and finding the step that sets the ff_hot figure, are open work.
+     - open: row search_rail_min with the measured currents in the model
+   * - D4
+     - A clamp node of 3 pF settles in 1 us only with about 110 nA, and iq already reads 641 nA of 700 at tt.
+     - serious
+     - The clamp's speed is judged by the rail's peak in ``porstart``, and its compensation sits on a node that stays low-impedance below the knee. The 700 nA row stands.
+     - rows porstart_peak and iq
+   * - D5
+     - With the lock reordered, the sign-off still takes about 25 minutes, and the work adds configurations, a longer ``stress`` and more agreement runs.
+     - serious for CI
+     - ``chain_typ`` stops once the search has settled, the drawn blocks' configurations run beside vigor_tap's, and the work is done only when CI is measured under 30 minutes on a fresh clone.
+     - the wall time of ``.ci/run`` on a fresh clone
