@@ -17,14 +17,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* failed"; rm -f $@; exit 1; }
 
-# Short timers for the transistor chain runs, in clock cycles
+# Short timers for the transistor chain runs, in clock cycles. A 50 ns clock holds each word of
+# a move for 100 ns, which the free end of a released stage needs at -5 dBm.
 RTL_DWELL ?= 80
 RTL_RETRY ?= 400
+RTL_SETTLE ?= 2
 
 rtl:
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s stage_search_cosim -P stage_search_cosim.DWELL_CYCLES=$(RTL_DWELL) \
-		-P stage_search_cosim.RETRY_CYCLES=$(RTL_RETRY) -o build/rtl/stage_search_short.vvp \
+		-P stage_search_cosim.RETRY_CYCLES=$(RTL_RETRY) -P stage_search_cosim.SETTLE_CYCLES=$(RTL_SETTLE) \
+		-o build/rtl/stage_search_short.vvp \
 		rtl/stage_search.sv rtl/sim/stage_search_cosim.sv
 
 # the model bench at tt, then the stage fit's page from its grid

@@ -4,6 +4,7 @@ chain: cold start at -5 dBm and the first step down
 .csparam tsample=2n
 .csparam tstop=12u
 .csparam tmax=100p
+.csparam stop_settled=0
 
 .include $ROOT/benches/chain.inc
 

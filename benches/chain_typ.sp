@@ -4,6 +4,7 @@ chain_typ: cold start at -5 dBm, search run to its settled count
 .csparam tsample=2n
 .csparam tstop=25u
 .csparam tmax=100p
+.csparam stop_settled=1
 
 .include $ROOT/benches/chain.inc
 

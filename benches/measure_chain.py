@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(vrail)", "v(rail_good)", "v(en_s1)", "v(en_s2)", "v(en_s3)", "v(en_s4)")
+SETTLED = "v(settled)"
 
 # Tap enables of each count (S1 S2 S3 S4), from the stage-select table. A word between two counts decodes
 # to the count whose taps alone it has on (p8 as three, p1 and r1 as two) or to none, so a step down is
@@ -42,7 +43,7 @@ def read_table(path):
         raise ChainError(f"{path}: unreadable number ({error})") from None
     if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
         raise ChainError(f"{path}: expected rows of {len(names)} numbers")
-    return {name: rows[:, names.index(name)] for name in COLUMNS}
+    return {name: rows[:, names.index(name)] for name in (*COLUMNS, SETTLED) if name in names}
 
 
 def decode_counts(table):
@@ -74,12 +75,21 @@ def chain_figures(table, good_share=0.5, good_floor=0.6):
         raise ChainError("no stage count could be decoded")
     steps_down = int(np.sum(known[1:] < known[:-1]))
 
-    return {
+    figures = {
         "rail_min_v": float(rail[first:].min()),
         "steps_down": steps_down,
         "final_stages": int(known[-1]),
         "good_rise_us": float(time[first] * 1e6),
+        "end_us": float(time[-1] * 1e6),
     }
+
+    # first rise of the search's settled flag, where the run records it
+    if SETTLED in table:
+        settled = np.flatnonzero(table[SETTLED] > 0.9)
+        figures["search_settled"] = int(settled.size > 0)
+        if settled.size:
+            figures["settled_us"] = float(time[settled[0]] * 1e6)
+    return figures
 
 
 def main(argv):

@@ -11,7 +11,7 @@ xdut rf_p rf_n vrail 0 por_n rail_good
 + en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 vigor_tap
 
 xlogic clk por_n rail_good vrail 0
-+ en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 search_io
++ en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 settled search_io
 
 * search clock through its source resistance
 vclk clk_src 0 pulse(0 1.8 0 2n 2n {clk_period/2 - 2n} {clk_period})

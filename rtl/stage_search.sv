@@ -4,7 +4,8 @@
 
 module stage_search #(
     parameter int DWELL_CYCLES = 8192,
-    parameter int RETRY_CYCLES = 327680
+    parameter int RETRY_CYCLES = 327680,
+    parameter int SETTLE_CYCLES = 1
 ) (
     input  logic       clk,
     input  logic       por_n,
@@ -19,6 +20,8 @@ module stage_search #(
     localparam int TIMER_BITS = $clog2(LONGEST + 1);
     localparam logic [TIMER_BITS-1:0] DWELL_END = TIMER_BITS'(DWELL_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] RETRY_END = TIMER_BITS'(RETRY_CYCLES - 1);
+    localparam int HOLD_BITS = $clog2(SETTLE_CYCLES + 1);
+    localparam logic [HOLD_BITS-1:0] HOLD_END = HOLD_BITS'(SETTLE_CYCLES - 1);
 
     // Count one stays a state of the network, but a single stage across the rail overstresses its own
     // devices, so the search never goes below two.
@@ -150,6 +153,7 @@ module stage_search #(
     logic                  settled, settled_next;
     logic [TIMER_BITS-1:0] timer, timer_next;
     logic [9:0]            word, word_next;
+    logic [HOLD_BITS-1:0]  hold, hold_next;
     logic                  moving;
 
     assign moving = word != count_word(count);
@@ -200,7 +204,17 @@ module stage_search #(
         end
     end
 
-    assign word_next = step_toward(word, count_next);
+    // Hold each word of a move for SETTLE_CYCLES clocks, so that the end of a stage that a switch
+    // has just released settles to the stage's own open-circuit voltage before the next switch moves.
+    always_comb begin
+        word_next = (hold == HOLD_END) ? step_toward(word, count_next) : word;
+        if (word_next != word)
+            hold_next = '0;
+        else if (hold == HOLD_END)
+            hold_next = hold;
+        else
+            hold_next = hold + 1'b1;
+    end
 
     // Register the state
     always_ff @(posedge clk or negedge reset_n) begin
@@ -210,12 +224,14 @@ module stage_search #(
             settled <= 1'b0;
             timer   <= '0;
             word    <= P11;
+            hold    <= HOLD_END;
         end else begin
             count   <= count_next;
             failed  <= failed_next;
             settled <= settled_next;
             timer   <= timer_next;
             word    <= word_next;
+            hold    <= hold_next;
         end
     end
 

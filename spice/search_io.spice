@@ -1,7 +1,7 @@
 * search_io: the stage search in Icarus behind inverters on the rail
 
 .subckt search_io clk_in por_n rail_good vrail vss
-+ en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4
++ en_c2 en_c3 en_c4 en_g2 en_g3 en_g4 en_s1 en_s2 en_s3 en_s4 settled
 
 * input inverters
 xin_clk vrail vss clk_in clk_b rail_inv
@@ -17,7 +17,7 @@ agood [%vd(vrail good_b)] [d_good] io_in
 
 * search, with the short timers of make rtl
 asearch [d_clk d_por d_good]
-+ [d_c4 d_c3 d_c2 d_g4 d_g3 d_g2 d_s4 d_s3 d_s2 d_s1 d_stage2 d_stage1 d_stage0] search_logic
++ [d_c4 d_c3 d_c2 d_g4 d_g3 d_g2 d_s4 d_s3 d_s2 d_s1 d_stage2 d_stage1 d_stage0 d_settled] search_logic
 .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stage_search_short.vvp"] delay=1n
 
 * invert ahead of the output inverters
@@ -38,6 +38,9 @@ ainv_s4 d_s4 d_s4_b io_not
 aout [d_c2_b d_c3_b d_c4_b d_g2_b d_g3_b d_g4_b d_s1_b d_s2_b d_s3_b d_s4_b]
 + [c2_b c3_b c4_b g2_b g3_b g4_b s1_b s2_b s3_b s4_b] io_out
 .model io_out dac_bridge out_low=0 out_high=1.8 t_rise=200p t_fall=200p
+
+* settled flag for the bench alone, so that a run can stop once the search has settled
+aflag [d_settled] [settled] io_out
 
 * output inverters
 xout_c2 vrail vss c2_b en_c2 rail_inv

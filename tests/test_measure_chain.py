@@ -170,3 +170,30 @@ def test_table_without_a_column_fails():
 def test_main_fails_on_a_missing_table(tmp_path, capsys):
     assert measure_chain.main(["measure_chain.py", str(tmp_path / "absent.dat")]) == 1
     assert "no such table" in capsys.readouterr().err
+
+
+def test_settled_flag_known_answer_and_round_trip(tmp_path):
+    print("settled flag rising at 8.5 us, recorded through a file")
+    table = make_table(dipping_rail([(6.0, 0.19)]), 3.0, [(0, 4), (5, 3), (7, 2)])
+    table["v(settled)"] = np.where(table["time"] >= 8.5e-6, 1.8, 0.0)
+    path = tmp_path / "chain.dat"
+    names = (*measure_chain.COLUMNS, "v(settled)")
+    rows = np.stack([table[name] for name in names], axis=1)
+    path.write_text("\n".join([" ".join(names)] + [" ".join(f"{x:.7e}" for x in row) for row in rows]) + "\n")
+    figures = measure_chain.chain_figures(measure_chain.read_table(path))
+    assert figures["search_settled"] == 1
+    assert figures["settled_us"] == pytest.approx(8.5, abs=0.011)
+    assert figures["end_us"] == pytest.approx(9.99, abs=0.011)
+
+
+def test_settled_flag_that_never_rises():
+    table = make_table(dipping_rail([]), 3.0, [(0, 4)])
+    table["v(settled)"] = np.zeros_like(table["time"])
+    figures = measure_chain.chain_figures(table)
+    assert figures["search_settled"] == 0
+    assert "settled_us" not in figures
+
+
+def test_table_without_the_settled_flag_has_no_settled_figures():
+    figures = measure_chain.chain_figures(make_table(dipping_rail([]), 3.0, [(0, 4)]))
+    assert "search_settled" not in figures

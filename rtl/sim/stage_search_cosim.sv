@@ -4,7 +4,8 @@
 
 module stage_search_cosim #(
     parameter int DWELL_CYCLES = 8192,
-    parameter int RETRY_CYCLES = 327680
+    parameter int RETRY_CYCLES = 327680,
+    parameter int SETTLE_CYCLES = 1
 ) (
     input  logic       clk,
     input  logic       por_n,
@@ -12,7 +13,8 @@ module stage_search_cosim #(
     output logic [4:2] en_c,
     output logic [4:2] en_g,
     output logic [4:1] en_s,
-    output logic [2:0] stages
+    output logic [2:0] stages,
+    output logic       settled
 );
 
     // ngspice sends no event for an input that starts low, so a reset asserted from time zero
@@ -24,7 +26,8 @@ module stage_search_cosim #(
 
     stage_search #(
         .DWELL_CYCLES(DWELL_CYCLES),
-        .RETRY_CYCLES(RETRY_CYCLES)
+        .RETRY_CYCLES(RETRY_CYCLES),
+        .SETTLE_CYCLES(SETTLE_CYCLES)
     ) search (
         .clk(clk),
         .por_n(started ? por_n : 1'bx),
@@ -34,5 +37,8 @@ module stage_search_cosim #(
         .en_s(en_s),
         .stages(stages)
     );
+
+    // Bring out the settled flag, so that a transistor run can stop once the search has settled
+    assign settled = search.settled;
 
 endmodule

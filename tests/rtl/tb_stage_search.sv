@@ -8,6 +8,7 @@ module tb_stage_search;
     parameter int PRODUCT_TIMERS = 1;
     parameter int SHORT_DWELL = 64;
     parameter int SHORT_RETRY = 2000;
+    parameter int SHORT_SETTLE = 3;
 
     localparam int PRODUCT_DWELL = 8192;
     localparam int PRODUCT_RETRY = 327680;
@@ -16,9 +17,10 @@ module tb_stage_search;
     localparam int RECHARGE_CYCLES = 700;
     localparam int WATCHDOG_CYCLES = 4_000_000;
 
-    // Clocks that each move takes, one word a clock
-    localparam int MOVE_4_TO_3 = 4;
-    localparam int MOVE_3_TO_2 = 7;
+    // Switch changes that each move makes
+    localparam int CHANGES_4_TO_3 = 4;
+    localparam int CHANGES_3_TO_2 = 7;
+    localparam int CHANGES_2_TO_4 = 7;
 
     logic       clk = 1'b0;
     logic       por_n;
@@ -30,6 +32,8 @@ module tb_stage_search;
 
     int dwell;
     int retry;
+    int settle;
+    int held = 0;
     int cycle = 0;
     int failures = 0;
     logic [12:0] unknown_seen = '0;
@@ -45,7 +49,7 @@ module tb_stage_search;
             .en_c(en_c), .en_g(en_g), .en_s(en_s), .stages(stages)
         );
     end else begin : g_dut
-        stage_search #(.DWELL_CYCLES(SHORT_DWELL), .RETRY_CYCLES(SHORT_RETRY)) dut (
+        stage_search #(.DWELL_CYCLES(SHORT_DWELL), .RETRY_CYCLES(SHORT_RETRY), .SETTLE_CYCLES(SHORT_SETTLE)) dut (
             .clk(clk), .por_n(por_n), .rail_good(rail_good),
             .en_c(en_c), .en_g(en_g), .en_s(en_s), .stages(stages)
         );
@@ -199,6 +203,7 @@ module tb_stage_search;
         last_word = word_at(P11);
         last_stages = 3'd4;
         in_move = 1'b0;
+        held = settle;
     end
 
     task automatic end_move(input logic [9:0] word);
@@ -219,7 +224,7 @@ module tb_stage_search;
 
     task automatic follow_move(input logic [9:0] word);
         if (word === last_word) begin
-            if (word !== count_word(stages))
+            if (word !== count_word(stages) && held > settle)
                 fail($sformatf("move stalled at %s on the way to %0d", name_of(word), stages));
             return;
         end
@@ -259,6 +264,14 @@ module tb_stage_search;
         logic [9:0] word;
         cycle++;
         word = {en_c, en_g, en_s};
+        if (word === last_word) begin
+            held++;
+        end else begin
+            if (checking && held < settle)
+                fail($sformatf("%s followed %s after %0d clocks, before its end could settle", name_of(word),
+                               name_of(last_word), held));
+            held = 1;
+        end
         if (checking && word === last_word && stages === last_stages && ^{word, stages} !== 1'bx) begin
             if (in_move)
                 follow_move(word);
@@ -306,6 +319,11 @@ module tb_stage_search;
         fail($sformatf("%s, no change within %0d cycles", what, latest));
     endtask
 
+    // Clocks from a change of count until the enables reach its word
+    function automatic int move_clocks(input int changes);
+        return (changes - 1) * settle + 1;
+    endfunction
+
     // The next step is due a dwell after the enables reached the count's word
     task automatic expect_step(input int move, input int count, input string what);
         expect_change(dwell + move - 1, dwell + move + 2, count, what);
@@ -325,10 +343,11 @@ module tb_stage_search;
             return;
         end
         rail_good = 1'b0;
-        for (int waited = 0; waited < 20 && {en_c, en_g, en_s} !== word_at(P11); waited++)
+        for (int waited = 0; waited < (CHANGES_2_TO_4 + 1) * settle + 3 && {en_c, en_g, en_s} !== word_at(P11);
+             waited++)
             @(negedge clk);
         if ({en_c, en_g, en_s} !== word_at(P11))
-            fail($sformatf("%s: four stages not reached within 20 cycles", what));
+            fail($sformatf("%s: four stages not reached within %0d cycles", what, (CHANGES_2_TO_4 + 1) * settle + 3));
     endtask
 
     initial begin
@@ -344,8 +363,11 @@ module tb_stage_search;
         checking = 1'b1;
         dwell = g_dut.dut.DWELL_CYCLES;
         retry = g_dut.dut.RETRY_CYCLES;
-        $display("search bench: dwell %0d cycles, retry %0d cycles", dwell, retry);
-        if (PRODUCT_TIMERS != 0 && (dwell != PRODUCT_DWELL || retry != PRODUCT_RETRY))
+        settle = g_dut.dut.SETTLE_CYCLES;
+        held = settle;
+        $display("search bench: dwell %0d cycles, retry %0d cycles, each word of a move held %0d cycles", dwell, retry,
+                 settle);
+        if (PRODUCT_TIMERS != 0 && (dwell != PRODUCT_DWELL || retry != PRODUCT_RETRY || settle != 1))
             fail("default timers are not the product values");
         low_cycles = (3 * dwell > RECHARGE_CYCLES) ? 3 * dwell : RECHARGE_CYCLES;
 
@@ -362,11 +384,11 @@ module tb_stage_search;
         $display("search bench: steps down after the dwell");
         rail_good = 1'b1;
         expect_change(dwell, dwell + 3, 3, "first step down");
-        expect_step(MOVE_4_TO_3, 2, "second step down");
+        expect_step(move_clocks(CHANGES_4_TO_3), 2, "second step down");
 
         // Return at once, wait out the recharge, settle one above
         $display("search bench: count two fails");
-        repeat (MOVE_3_TO_2) @(negedge clk);
+        repeat (CHANGES_3_TO_2 * settle) @(negedge clk);
         drop_rail_good("return to four when count two fails");
         expect_hold(low_cycles, 4, "stepped while rail_good stayed low after a return");
         rail_good = 1'b1;
@@ -401,8 +423,8 @@ module tb_stage_search;
         $display("search bench: retry from four after the power rose");
         expect_change(dwell + retry + 2 - (cycle - raised), dwell + retry + 5 - (cycle - raised), 3,
                       "retry one count lower after the power rose");
-        expect_step(MOVE_4_TO_3, 2, "step down to two after a retry");
-        expect_hold(MOVE_3_TO_2 + retry + 2 * dwell, 2, "count two moved with rail_good high");
+        expect_step(move_clocks(CHANGES_4_TO_3), 2, "step down to two after a retry");
+        expect_hold(CHANGES_3_TO_2 * settle + retry + 2 * dwell, 2, "count two moved with rail_good high");
 
         // Moves cut short: the step down from three to two turned round in its middle and at p1,
         // then the step down from four to three turned round; each cut counts as a failure of its target
@@ -421,11 +443,12 @@ module tb_stage_search;
         expect_hold(RECHARGE_CYCLES, 4, "stepped during the recharge after leaving three");
         rail_good = 1'b1;
         expect_change(dwell, dwell + 3, 3, "step to three before the second cut");
-        cut_at(3, "step down to two cut short at its end");
+        // rail_good turns the move two clocks after it falls, which is two words on at one clock a word
+        cut_at((settle == 1) ? 3 : 1, "step down to two cut short at its end");
         expect_hold(RECHARGE_CYCLES, 4, "stepped during the recharge after the second cut");
         rail_good = 1'b1;
         expect_change(dwell, dwell + 3, 3, "settle at three once the step to two was cut short again");
-        repeat (MOVE_4_TO_3) @(negedge clk);
+        repeat (CHANGES_4_TO_3 * settle) @(negedge clk);
 
         drop_rail_good("return to four before the third cut");
         expect_hold(RECHARGE_CYCLES, 4, "stepped during the recharge before the third cut");

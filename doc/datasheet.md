@@ -114,7 +114,7 @@ The thresholds of 30 mismatch samples at each corner, from `signoff sim signoff/
 
 ## Stage search
 
-After reset the count is 4. After a dwell of rail-good high (8192 clock cycles, 250 ms) the count steps down by one. When rail-good falls, the count returns to four at once and the search remembers the count that failed. Once rail-good has been high for another dwell, the count moves to one above the failed count and the search settles. A fall of rail-good while settled starts a new search with the memory cleared. While settled with rail-good high, the search retries one count lower every 327680 cycles (10 s), so that it follows a rise of the input power. The timers are the parameters `DWELL_CYCLES` and `RETRY_CYCLES`.
+After reset the count is 4. After a dwell of rail-good high (8192 clock cycles, 250 ms) the count steps down by one, to two at the fewest. When rail-good falls, the count returns to four at once and the search remembers the count that failed. Once rail-good has been high for another dwell, the count moves to one above the failed count and the search settles. A fall of rail-good while settled starts a new search with the memory cleared. While settled above two with rail-good high, the search retries one count lower every 327680 cycles (10 s), so that it follows a rise of the input power. At two it has no retry. The timers are the parameters `DWELL_CYCLES` and `RETRY_CYCLES`.
 
 | count | chains | switches on |
 |---|---|---|
@@ -123,7 +123,29 @@ After reset the count is 4. After a dwell of rail-good high (8192 clock cycles, 
 | 2 | 1-2 and 3-4 | C2 G3 C4 S2 S4 |
 | 1 | every stage alone | G2 G3 G4 S1 S2 S3 S4 |
 
-A change of count first adds the new count's tap switches for one cycle and then issues the new count's word, so every word held for a clock leaves each stage in a chain to a tap, parked on vss, or between two taps. The search issues nine words: the four counts, and the moves 4 to 3, 4 to 2, 3 to 4, 3 to 2 and 2 to 1 with the new taps added. With no supply the network rests in the four-stage state, and the search's reset gives the same state.
+The search issues counts 4, 3 and 2 only. One stage alone across a rail near the clamp must swing its inner nodes past the rail to deliver into it, which overstresses its own devices, and count 1 holds the rail only where the clamp already shunts the surplus. Count 1 stays a state of the network.
+
+A change of count moves one switch a clock along a fixed path of words, so a stage that leaves or joins a chain moves one end at a time. Each word is held for `SETTLE_CYCLES` clocks (one in the product, 30.5 us), and the end that a switch has released settles to the stage's own open-circuit voltage within that time. No word leaves a stage alone between vss and a tap. A move that rail-good turns round part way goes back along the same path. The words are {en_c[4:2], en_g[4:2], en_s[4:1]}.
+
+| word | bits | switches on | word | bits | switches on |
+|---|---|---|---|---|---|
+| p11 (count 4) | 111_000_1000 | C2 C3 C4 S4 | p5 | 001_100_0110 | C2 G4 S2 S3 |
+| p10 | 111_000_1100 | C2 C3 C4 S3 S4 | p4 | 001_100_0010 | C2 G4 S2 |
+| p9 | 011_000_1100 | C2 C3 S3 S4 | p3 | 001_110_0010 | C2 G3 G4 S2 |
+| p8 | 011_000_0100 | C2 C3 S3 | p2 | 001_010_0010 | C2 G3 S2 |
+| p7 (count 3) | 011_100_0100 | C2 C3 G4 S3 | p1 | 001_010_1010 | C2 G3 S2 S4 |
+| p6 | 011_100_0110 | C2 C3 G4 S2 S3 | p0 (count 2) | 101_010_1010 | C2 C4 G3 S2 S4 |
+| r1 | 001_000_1010 | C2 S2 S4 | r3 | 011_000_1110 | C2 C3 S2 S3 S4 |
+| r2 | 001_000_1110 | C2 S2 S3 S4 | r4 | 111_000_1110 | C2 C3 C4 S2 S3 S4 |
+
+| move | path |
+|---|---|
+| 4 to 3 | p11 p10 p9 p8 p7 |
+| 3 to 2 | p7 p6 p5 p4 p3 p2 p1 p0 |
+| 3 to 4 | p7 p8 p9 p10 p11 |
+| 2 to 4 | p0 p1 r1 r2 r3 r4 p10 p11 |
+
+In the move from 4 to 3, for example, S3 first joins the rail, C4 then opens and stage 4's bottom falls to the rail less its open-circuit voltage, S4 opens, and last G4 holds the parked stage's bottom on vss. With no supply the network rests in the four-stage state. The search's reset, which comes only once the rail has fallen below the POR threshold, gives the same state at once, whatever word it interrupts.
 
 ![search on the model](search_model.png)
 

@@ -74,7 +74,7 @@ You run the whole bench with
 
     python3 -m model.search_bench --params PARAMS.json --out DIR
 
-It compiles the search with tests/cocotb/search_top.sv, which holds the 32.768 kHz clock, and runs model/search_cocotb.py in Icarus. The search keeps its product timers (a dwell of 8192 cycles and a retry of 327680). The model runs ahead to its next output edge and the simulator wakes only for that edge or for a change of the search's outputs, so Python does no work on a clock where nothing happens. The model still takes one step per clock. Each change of the enables is decoded to a word. The bench holds its own table of the sixteen words that the search may issue (the words of counts 4, 3 and 2, p11, p7 and p0, and the words on the paths between them) and of the sixteen edges between them, each of which changes one switch. A word outside the table, or a change between two words that is no edge, is a failure. A word between two counts runs the model at the lowest count of any move that passes through it: three for p8 and p9, and two for every other word between counts, p10 included because the return from two passes through it. Every word lasts one clock (30.5 us), so this choice moves the rail by well under a millivolt.
+It compiles the search with tests/cocotb/search_top.sv, which holds the 32.768 kHz clock, and runs model/search_cocotb.py in Icarus. The search keeps its product timers (a dwell of 8192 cycles and a retry of 327680). The model runs ahead to its next output edge and the simulator wakes only for that edge or for a change of the search's outputs, so Python does no work on a clock where nothing happens. The model still takes one step per clock. Each change of the enables is decoded to a word. The bench holds its own table of the sixteen words that the search may issue (the words of counts 4, 3 and 2, p11, p7 and p0, and the words on the paths between them) and of the sixteen edges between them, each of which changes one switch. A word outside the table, or a change between two words that is no edge, is a failure. A word between two counts runs the model at the lowest count of any move that passes through it: three for p8 and p9, and two for every other word between counts, p10 included because the return from two passes through it. The search holds each word of a move for SETTLE_CYCLES clocks, one with the product timers, so that the released end of a stage settles before the next switch moves. Every word then lasts one clock (30.5 us), so this choice moves the rail by well under a millivolt.
 
 The plan starts cold at -12 dBm and climbs to 0 dBm in 1 dB steps. It then goes down to -12 dBm in 1 dB steps, jumps to 0 dBm, drops to -12 dBm and jumps back, once for each of three burst phases. Every step down is applied at the start of a burst, halfway through one, or halfway between two. `--plan short` runs four steps, which the tests use.
 
