@@ -16,7 +16,12 @@ end
 tran $&tsample $&tstop 0 $&tmax
 rusage trantime tranpoints traniter
 
-* resample for the post-processor
-linearize v(vrail) v(rail_good) v(en_s1) v(en_s2) v(en_s3) v(en_s4) v(settled)
-wrdata chain.dat v(vrail) v(rail_good) v(en_s1) v(en_s2) v(en_s3) v(en_s4) v(settled)
+* Write a stopped run at its own time points, because linearize fills the time after the stop
+* up to tstop with zeros. Resample a whole run for the post-processor.
+if $&stop_settled > 0
+  wrdata chain.dat v(vrail) v(rail_good) v(en_s1) v(en_s2) v(en_s3) v(en_s4) v(settled)
+else
+  linearize v(vrail) v(rail_good) v(en_s1) v(en_s2) v(en_s3) v(en_s4) v(settled)
+  wrdata chain.dat v(vrail) v(rail_good) v(en_s1) v(en_s2) v(en_s3) v(en_s4) v(settled)
+end
 .endc

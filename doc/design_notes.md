@@ -44,6 +44,8 @@ Each design failure met while the first cut was built, with its cause and its fi
 | The outputs stayed unknown until the first clock in Icarus. | A por_n that starts at 0 gives no negative edge. | The directed bench drives por_n from unknown to 0 at 1 ns. |
 | In co-simulation the enables were all low for the first 51 ns. | ngspice sends no event for an input that starts low. | The co-simulation wrapper holds por_n unknown for 1 ps, and reset lands at 1.3 ns. |
 | A rail too low to switch an input inverter read as reset released. | An inverter followed by a digital inverter reads a dead output as high. | The bridges read each input inverter against the rail, so a low rail reads as reset asserted and rail_good low. |
+| One stage alone across the rail (count 1, and the 3-to-2 bridge word that left stage 4 between G4 and S4) put 1.84 to 2.16 V across the stage's own devices at 0 dBm, and the make-before-break moves floated a newly parked stage or forced it past the rail. | A single stage must swing its inner nodes past the rail to deliver into it, and a move that changes several switches at once cannot keep every stage within the voltage that it makes itself. | The search issues counts 4, 3 and 2 only and moves one switch at a time along fixed paths of sixteen words, each held for `SETTLE_CYCLES` clocks. Walking every path at 0 dBm with the rail held at 1.72 V (a scratch deck at tt, 60 ns a word), each released end settled within its word, and every stage node stayed between -0.024 V and the rail plus 0.075 V. |
+| The directed bench missed its cut at p1 once each word of a move was held three clocks. | rail_good turns a move two clocks after it falls, so a fall timed at p3 turned the move at p2. | The bench drops rail_good at p1 when words are held, and at p3 when each word lasts one clock. |
 
 ## Whole chain
 
@@ -55,6 +57,9 @@ Each design failure met while the first cut was built, with its cause and its fi
 | Moving from two stages to one dropped the rail by 0.3 V within 50 ns at ss_cold. | The enables of the new count arrived together, so G2 to G4 turned on before C2 to C4 turned off and shorted the tapped outputs to ground through the chain switches. | The search breaks before it makes. For one clock after a change of count only the switches that both counts share are on. The directed bench checks that cycle. Reset still goes straight to four stages. |
 | `stress` read 1.93 V at tt with the redesigned clamp. | The bench started the rail at 1.55 V on 100 pF and judged it 150 ns later, while the clamp loop was still settling from the start. | The store is 30 pF and the rail starts at 1.72 V, near the clamp, so that the loop settles within the run. |
 | `stress` read 1.81 V at ff_hot. | The clamp's weak-inversion slope is softer when hot, and ten shunt units left the rail at 1.76 V with the rectifier's current at 0 dBm. | Fourteen shunt units. `stress` reads 1.78 V at ff_hot. |
+| `chain_typ`, stopped once the search's settled flag rose, read a lowest rail of 0 V. | linearize fills the time from the stop to tstop with zeros. | A stopped run writes its own time points, and only a whole run is resampled. |
+| In the walk of the search's paths at 0 dBm, the nfet-side gate of C3 rose 0.27 V above the rail when S2 turned on (p7 to p6), and that of C4 0.21 V when S3 turned on (p11 to p10). | The tap that turns on moves the chain switch's channel by about half a volt within a few ns, and the 0.84 um driver that holds the gate gives way. | MIN and the pull-ups of MKS1 to MKS3 are 2 um, which cuts the kicks to 0.20 and 0.15 V. They still pass the rail, so this stays open. |
+| The drivers drew 2.52 uA at 1.2 V at ff_hot (model bench), against 1.99 uA before the ground switch drivers were shortened. | MJG's pull-up had become a 0.35 um lvt pfet, which leaks about 0.17 uA a driver when hot. | MJG's pull-up is a regular pfet of the same size, and the drivers' leakage deck reads 1.99 uA again. |
 
 ## Open misses
 
