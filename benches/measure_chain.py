@@ -46,11 +46,15 @@ def read_table(path):
     return {name: rows[:, names.index(name)] for name in (*COLUMNS, SETTLED) if name in names}
 
 
-def decode_counts(table):
+def decode_counts(table, rail_floor=0.5):
     """Stage count at each point, 0 where the taps match no count (mid-switching or no rail)."""
-    half_rail = table["v(vrail)"] / 2
-    taps = np.stack([table[f"v(en_s{k})"] > half_rail for k in range(1, 5)], axis=1).astype(int)
-    return np.array([COUNTS.get(tuple(row), 0) for row in taps])
+    rail = table["v(vrail)"]
+    taps = np.stack([table[f"v(en_s{k})"] > rail / 2 for k in range(1, 5)], axis=1).astype(int)
+    counts = np.array([COUNTS.get(tuple(row), 0) for row in taps])
+
+    # Read no count below the rail floor, where the enables carry no logic level.
+    counts[rail < rail_floor] = 0
+    return counts
 
 
 def chain_figures(table, good_share=0.5, good_floor=0.6):

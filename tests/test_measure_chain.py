@@ -197,3 +197,17 @@ def test_settled_flag_that_never_rises():
 def test_table_without_the_settled_flag_has_no_settled_figures():
     figures = measure_chain.chain_figures(make_table(dipping_rail([]), 3.0, [(0, 4)]))
     assert "search_settled" not in figures
+
+
+def test_taps_on_a_rail_near_zero_are_no_count():
+    print("every enable a few uV above half of a rail near 0 V must not read as one stage")
+    table = make_table(dipping_rail([]), 3.0, [(0, 4), (5, 3)])
+    first = table["time"] < 0.1e-6
+    early = table["time"] < 0.3e-6
+    for k in range(1, 5):
+        table[f"v(en_s{k})"][early] = table["v(vrail)"][early] + 1e-6
+        if k < 4:
+            table[f"v(en_s{k})"][first] = 0.0
+    figures = measure_chain.chain_figures(table)
+    assert figures["steps_down"] == 1
+    assert figures["final_stages"] == 3

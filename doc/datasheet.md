@@ -149,11 +149,11 @@ In the move from 4 to 3, for example, S3 first joins the rail, C4 then opens and
 
 ![search on the model](search_model.png)
 
-The search in Icarus under cocotb, around the averaged model at tt (`model` testbench). The input climbs from -12 to 0 dBm in 1 dB steps, falls back, and jumps between -12 and 0 dBm, with the burst phase moved against each step down. At tt the fewest fixed count that holds the rail is 2 from -12 to -4 dBm and 1 above. The search settles at 2 throughout, and its retry of one stage every 10 s fails and returns to four for a moment, which the rail rides out above 1.36 V. The right-hand column is the cold start: four stages, then 3, 2 and a failing 1, the return to four, and the settled count of 2.
+The search in Icarus under cocotb, around the averaged model at tt (`model` testbench). The input climbs from -12 to 0 dBm in 1 dB steps, falls back, and jumps between -12 and 0 dBm, with the burst phase moved against each step down. At tt the fewest fixed count that holds the rail is 2 from -12 to -4 dBm and 1 above. The search settles at 2 after every step and, with no probe below two, stays there. The rail stays above 1.48 V after the cold start and falls to 1.41 V during it. The right-hand column is the cold start: four stages, then 3 and the settled count of 2.
 
 ![whole chain at tt](chain_typ.png)
 
-The whole chain in transistors (`chain_typ`, extracted core, with the search in Icarus through d_cosim and its timers set short): a cold start at -5 dBm, the POR release, the search stepping from four stages to one, the failure of one stage under the scaled bursts, the return to four and the settled count of two.
+The whole chain in transistors (`chain_typ`, extracted core, with the search in Icarus through d_cosim and its timers set short, a dwell of 80 clocks of 50 ns and each word of a move held for two): a cold start at -5 dBm, the POR release, the search stepping from four stages to three and two, and the settled count of two, where the run stops.
 
 ## Averaged model
 
