@@ -58,6 +58,7 @@ Each design failure met while the first cut was built, with its cause and its fi
 | `stress` read 1.93 V at tt with the redesigned clamp. | The bench started the rail at 1.55 V on 100 pF and judged it 150 ns later, while the clamp loop was still settling from the start. | The store is 30 pF and the rail starts at 1.72 V, near the clamp, so that the loop settles within the run. |
 | `stress` read 1.81 V at ff_hot. | The clamp's weak-inversion slope is softer when hot, and ten shunt units left the rail at 1.76 V with the rectifier's current at 0 dBm. | Fourteen shunt units. `stress` reads 1.78 V at ff_hot. |
 | `chain_typ`, stopped once the search's settled flag rose, read a lowest rail of 0 V. | linearize fills the time from the stop to tstop with zeros. | A stopped run writes its own time points, and only a whole run is resampled. |
+| The same run then counted three steps down where the search took two. | At its own time points the run records the first nanosecond, when every enable sits a few microvolts above half of a rail near 0 V and reads as one stage. | No count is read where the rail is below 0.5 V. |
 | In the walk of the search's paths at 0 dBm, the nfet-side gate of C3 rose 0.27 V above the rail when S2 turned on (p7 to p6), and that of C4 0.21 V when S3 turned on (p11 to p10). | The tap that turns on moves the chain switch's channel by about half a volt within a few ns, and the 0.84 um driver that holds the gate gives way. | MIN and the pull-ups of MKS1 to MKS3 are 2 um, which cuts the kicks to 0.20 and 0.15 V. They still pass the rail, so this stays open. |
 | The drivers drew 2.52 uA at 1.2 V at ff_hot (model bench), against 1.99 uA before the ground switch drivers were shortened. | MJG's pull-up had become a 0.35 um lvt pfet, which leaks about 0.17 uA a driver when hot. | MJG's pull-up is a regular pfet of the same size, and the drivers' leakage deck reads 1.99 uA again. |
 
