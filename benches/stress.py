@@ -45,11 +45,11 @@ COUNT_WORDS = {4: "p11", 3: "p7", 2: "p0"}
 
 # The walk from count 3 up to 4, back to 3, down to 2 and from 2 back to 4, with each hold in RF
 # periods. Count 4 shares the rail among its four stages through the stages' own currents, with a
-# time constant of about 30 periods, so its holds and the hold that follows the first are long.
-WALK = [("p7", 60), ("p8", 35), ("p9", 35), ("p10", 35), ("p11", 150),
-        ("p10", 60), ("p9", 35), ("p8", 35), ("p7", 35),
-        ("p6", 35), ("p5", 35), ("p4", 35), ("p3", 35), ("p2", 35), ("p1", 35), ("p0", 35),
-        ("p1", 35), ("r1", 35), ("r2", 35), ("r3", 35), ("r4", 35), ("p10", 35), ("p11", 150)]
+# time constant of about 30 periods, so the holds that form or leave it are long.
+WALK = [("p7", 60), ("p8", 35), ("p9", 35), ("p10", 45), ("p11", 110),
+        ("p10", 100), ("p9", 60), ("p8", 35), ("p7", 45),
+        ("p6", 45), ("p5", 45), ("p4", 45), ("p3", 45), ("p2", 35), ("p1", 35), ("p0", 35),
+        ("p1", 35), ("r1", 35), ("r2", 35), ("r3", 45), ("r4", 45), ("p10", 100), ("p11", 110)]
 
 SWITCHES = ["C2", "C3", "C4", "G2", "G3", "G4", "S1", "S2", "S3", "S4"]
 
@@ -301,13 +301,16 @@ def walk(folder, env, netlist_text, rail, nets):
         circuit() + [f"vrail vrail 0 {rail:.6g}", *enable_sources(holds), stack_ic(netlist_text, 3, rail)]
     saved = " ".join(f"v({net})" for net in nets if net != "0")
     lines += [".control", "set num_threads=1", "set filetype=binary", f"save {saved}",
-              f"tran {STEP_S:.6g} {stop:.6g} 0 {STEP_S:.6g}", "rusage trantime tranpoints", "write walk.raw",
+              f"tran {STEP_S:.6g} {stop:.9g} 0 {STEP_S:.6g}", "rusage trantime tranpoints", "write walk.raw",
               ".endc", ".end", ""]
     run_deck(folder, "walk", "\n".join(lines))
     return holds, stop, measure.read_raw(folder / "walk.raw")
 
 
 def stage_label(device):
+    stages = sorted({match[1] for net in device.nets for match in [re.search(r"xstage(\d)", net)] if match})
+    if stages:
+        return "stage " + " and ".join(stages)
     match = re.search(r"xstage(\d)", device.name)
     return f"stage {match[1]}" if match else "the switches"
 
