@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Device stress at 0 dBm."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -51,6 +52,15 @@ WALK = [("p7", 60), ("p8", 35), ("p9", 35), ("p10", 45), ("p11", 110),
         ("p6", 45), ("p5", 45), ("p4", 45), ("p3", 45), ("p2", 35), ("p1", 35), ("p0", 35),
         ("p1", 35), ("r1", 35), ("r2", 35), ("r3", 45), ("r4", 45), ("p10", 100), ("p11", 110)]
 
+# Words of the earlier search, which issued count 1 and bridged a change by adding the new
+# count's taps to the old count's word. `--walk old` holds them to show the stress that they gave.
+OLD_WORDS = {
+    "n1": "G2 G3 G4 S1 S2 S3 S4",
+    "b32": "C2 C3 G4 S2 S3 S4",
+    "b21": "C2 G3 C4 S1 S2 S3 S4",
+}
+OLD_WALK = [("p7", 60), ("b32", 60), ("p0", 45), ("b21", 60), ("n1", 60)]
+
 SWITCHES = ["C2", "C3", "C4", "G2", "G3", "G4", "S1", "S2", "S3", "S4"]
 
 SETTLE_TAIL_PERIODS = 8
@@ -67,7 +77,7 @@ DRIVE_PORTS = [f"en_{name.lower()}" for name in SWITCHES] + [
     "gg2", "gg3", "gg4"]
 
 # Rectifier runs: settle, then two windows of whole RF periods at each held rail
-RECT_SETTLE_PERIODS = 25
+RECT_SETTLE_PERIODS = 50
 RECT_STEP_PERIODS = 25
 RECT_WINDOW_PERIODS = 8
 RECT_DRIFT = 0.01
@@ -130,7 +140,7 @@ def deck_head(title, env):
 
 
 def word_bits(word):
-    on = WORDS[word].split()
+    on = (WORDS | OLD_WORDS)[word].split()
     unknown = [name for name in on if name not in SWITCHES]
     if unknown:
         raise BenchError(f"word {word} names unknown switches {unknown}")
@@ -287,16 +297,16 @@ def enable_sources(holds):
     return lines
 
 
-def hold_plan():
+def hold_plan(plan):
     holds, start = [], 0.0
-    for word, periods in WALK:
+    for word, periods in plan:
         holds.append((start, word))
         start += periods * PERIOD_S
     return holds, start
 
 
-def walk(folder, env, netlist_text, rail, nets):
-    holds, stop = hold_plan()
+def walk(folder, env, netlist_text, rail, nets, plan):
+    holds, stop = hold_plan(plan)
     lines = deck_head(f"* drawn core at 0 dBm, rail held at {rail:.4g} V, through the search's words", env) + \
         circuit() + [f"vrail vrail 0 {rail:.6g}", *enable_sources(holds), stack_ic(netlist_text, 3, rail)]
     saved = " ".join(f"v({net})" for net in nets if net != "0")
@@ -315,6 +325,12 @@ def stage_label(device):
     return f"stage {match[1]}" if match else "the switches"
 
 
+def describe(entry):
+    value, device, pair, _ = entry
+    return (f"{value:.3f} V {device.name} ({device.model.replace('sky130_fd_pr__', '')}, {stage_label(device)}) "
+            f"{pair[0][0]} {pair[0][1]} to {pair[1][0]} {pair[1][1]}")
+
+
 def judge(holds, stop, waves, devices, nets):
     waves = dict(waves)
     waves["0"] = np.zeros_like(waves["time"])
@@ -331,7 +347,9 @@ def judge(holds, stop, waves, devices, nets):
     # Stage outputs and the rail against vss, as devices of two terminals
     judged = list(devices) + [measure.Device(f"{net} to vss", "node", (("node", net), ("vss", "0")))
                               for net in ["vrail", "xcore.out1", "xcore.out2", "xcore.out3", "out4"]]
-    peaks = measure.device_peaks(judged, waves, [(name, first, last) for name, first, last, *_ in windows])
+    tails = [(f"{name}s", int(np.searchsorted(times, end - SETTLE_TAIL_PERIODS * PERIOD_S, side="left")), last)
+             for name, first, last, start, end, word in windows]
+    peaks = measure.device_peaks(judged, waves, [(name, first, last) for name, first, last, *_ in windows] + tails)
 
     # Settling of each stage's top-to-bottom voltage at the end of every hold
     unsettled = []
@@ -352,17 +370,19 @@ def judge(holds, stop, waves, devices, nets):
             unsettled.append(f"hold {int(name) + 1} ({word}) moved {max(changes) * 1e3:.1f} mV")
     print(f"settle_mv = {largest * 1e3:.4g}")
 
+    # Worst device of each hold, through its change and at its end
     per_word = {}
     overall = None
+    print("stress: hold, word, worst device through the change, worst device at the end of the hold")
     for name, first, last, start, end, word in windows:
         entry = measure.worst(peaks[name])
+        steady = measure.worst(peaks[f"{name}s"])
+        print(f"stress: hold {int(name) + 1:2d} {word:>3}  {describe(entry)}  |  {describe(steady)}")
         per_word[word] = max(per_word.get(word, 0.0), entry[0])
         if overall is None or entry[0] > overall[0][0]:
             overall = (entry, word, start)
     (value, device, pair, index), word, start = overall
-    print(f"stress: worst {device.name} ({device.model}, {stage_label(device)}), {pair[0][0]} on {pair[0][1]} "
-          f"against {pair[1][0]} on {pair[1][1]}: {value:.4g} V in {word}, "
-          f"{(times[index] - start) * 1e9:.2f} ns after its edge")
+    print(f"stress: worst {describe(overall[0])} in {word}, {(times[index] - start) * 1e9:.2f} ns after its edge")
     # The RF pins swing about vss by design, so the excursions are taken on the other nets
     core = [net for net in nets if net not in ("0", "vrail", "rf_p", "rf_n")]
     above, below = measure.excursions(waves, core, "vrail", 0, len(times))
@@ -370,13 +390,17 @@ def judge(holds, stop, waves, devices, nets):
     print(f"stress: highest above the rail: {above[1]}")
     print(f"below_vss_v = {below[0]:.4g}")
     print(f"stress: lowest below vss: {below[1]}")
-    for word in WORDS:
-        if word in per_word:
-            print(f"vmax_{word}_v = {per_word[word]:.5g}")
+    for word, peak in per_word.items():
+        print(f"vmax_{word}_v = {peak:.5g}")
     return value, unsettled
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Device stress at 0 dBm")
+    parser.add_argument("--walk", choices=("search", "old"), default="search",
+                        help="the search's words, or the earlier search's count 1 and bridge words")
+    parser.add_argument("--rail", type=float, help="hold the rail here instead of finding it (V)")
+    options = parser.parse_args()
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
@@ -389,12 +413,17 @@ def main():
         nets = sorted({net for device in devices for net in device.nets})
         print(f"stress: judging {len(devices)} devices of rect_core on {len(nets)} nets", flush=True)
 
-        count, (rail, current) = find_rail(folder, env, netlist_text)
-        print(f"rail_v = {rail:.5g}")
-        print(f"rail_ua = {current * 1e6:.5g}")
-        print(f"stress: the rail settles at {rail:.4g} V with count {count}", flush=True)
+        if options.rail is None:
+            count, (rail, current) = find_rail(folder, env, netlist_text)
+            print(f"rail_v = {rail:.5g}")
+            print(f"rail_ua = {current * 1e6:.5g}")
+            print(f"stress: the rail settles at {rail:.4g} V with count {count}", flush=True)
+        else:
+            rail = options.rail
+            print(f"stress: the rail is held at {rail:.4g} V as given, not where the clamp holds it", flush=True)
 
-        holds, stop, waves = walk(folder, env, netlist_text, rail, nets)
+        plan = WALK if options.walk == "search" else OLD_WALK
+        holds, stop, waves = walk(folder, env, netlist_text, rail, nets, plan)
         vmax, unsettled = judge(holds, stop, waves, devices, nets)
         if unsettled:
             raise BenchError("holds that did not settle: " + "; ".join(unsettled))

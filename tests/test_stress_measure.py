@@ -265,3 +265,30 @@ def test_walk_passes_every_count():
     assert visits == sorted(visits)
     assert words[-1] == bench.COUNT_WORDS[4]
     assert all(periods > bench.SETTLE_TAIL_PERIODS for _, periods in bench.WALK)
+
+
+OLD_CODES = {"n1": "000 111 1111", "b32": "011 100 1110", "b21": "101 010 1111"}
+
+
+def alone_across_the_rail(on):
+    """Stages whose bottom is on vss while their top is tapped to the rail."""
+    return [stage for stage in range(1, 5)
+            if (stage == 1 or f"G{stage}" in on) and f"S{stage}" in on]
+
+
+def test_old_words_match_the_earlier_search():
+    for word, code in OLD_CODES.items():
+        c, g, s = code.split()
+        on = {f"C{4 - index}" for index, bit in enumerate(c) if bit == "1"}
+        on |= {f"G{4 - index}" for index, bit in enumerate(g) if bit == "1"}
+        on |= {f"S{4 - index}" for index, bit in enumerate(s) if bit == "1"}
+        assert set(bench.OLD_WORDS[word].split()) == on, word
+
+
+def test_no_search_word_leaves_a_stage_alone_across_the_rail():
+    print("every word of the search keeps each stage off a lone vss-to-rail span; each old word breaks it")
+    for word, switches in bench.WORDS.items():
+        assert alone_across_the_rail(switches.split()) == [], word
+    assert alone_across_the_rail(bench.OLD_WORDS["b32"].split()) == [4]
+    assert alone_across_the_rail(bench.OLD_WORDS["n1"].split()) == [1, 2, 3, 4]
+    assert alone_across_the_rail(bench.OLD_WORDS["b21"].split()) == [1, 3]
