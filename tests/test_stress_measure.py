@@ -239,14 +239,18 @@ WORD_CODES = {  # en_c[4:2] en_g[4:2] en_s[4:1], as the search's table gives the
 }
 
 
+def switches_on(code):
+    chain, ground, taps = code.split()
+    on = set()
+    for letter, bits in (("C", chain), ("G", ground), ("S", taps)):
+        on |= {f"{letter}{4 - index}" for index, bit in enumerate(bits) if bit == "1"}
+    return on
+
+
 def test_words_match_the_search_codes():
     assert set(bench.WORDS) == set(WORD_CODES)
     for word, code in WORD_CODES.items():
-        c, g, s = code.split()
-        on = {f"C{4 - index}" for index, bit in enumerate(c) if bit == "1"}
-        on |= {f"G{4 - index}" for index, bit in enumerate(g) if bit == "1"}
-        on |= {f"S{4 - index}" for index, bit in enumerate(s) if bit == "1"}
-        assert set(bench.WORDS[word].split()) == on, word
+        assert set(bench.WORDS[word].split()) == switches_on(code), word
 
 
 def test_walk_moves_one_switch_at_a_time():
@@ -278,11 +282,7 @@ def alone_across_the_rail(on):
 
 def test_old_words_match_the_earlier_search():
     for word, code in OLD_CODES.items():
-        c, g, s = code.split()
-        on = {f"C{4 - index}" for index, bit in enumerate(c) if bit == "1"}
-        on |= {f"G{4 - index}" for index, bit in enumerate(g) if bit == "1"}
-        on |= {f"S{4 - index}" for index, bit in enumerate(s) if bit == "1"}
-        assert set(bench.OLD_WORDS[word].split()) == on, word
+        assert set(bench.OLD_WORDS[word].split()) == switches_on(code), word
 
 
 def test_no_search_word_leaves_a_stage_alone_across_the_rail():
