@@ -70,9 +70,27 @@ The clamp in the design keeps its knee drift of about +1.7 mV/K. `clampiv` reads
 
 A faster start of pbias at ss_cold, and a hold that is decided by a current far above the trigger's nA foot, are the changes left to try.
 
-### Stress at 0 C depends on the start level
+### Stress at 0 dBm
 
-At 0 C, `stress` reads a rail of 0.98 to 1.49 V over the nine words and at most 1.52 V (ss_cold), well below the rail that the clamp would hold. Scratch copies of the bench's run deck, one word each, show why (tt and 0 C, four stages, 0 dBm on 30 pF). Started at 1.72 V, the rail falls to 1.31 V within 100 ns and climbs 10 mV in the next 300 ns. Started at 1.66 V, it falls to 1.52 V. Started at 1.60 V, it rises to 1.658 V and reads 1.643 V after 800 ns. The clamp's inner nodes start at the operating point of the start level, above the 0 C knee for the first two, and move at nA currents, so the clamp shunts far more than its DC current for microseconds, and a 400 ns run on 30 pF does not reach the settled rail. At 70 C the same effect runs the other way: started at 1.60 V, the rail overshoots to 2.02 V at ss_cold (1.96 V at tt) and is still falling at 1.796 V after 800 ns. The 0 C figures of `stress` therefore understate, and the 70 C figures include part of an overshoot. A settled figure needs either runs of several microseconds a word, which the CI budget does not hold for nine words at six corners, or the rectifier's current at 0 dBm crossed with the clamp's DC curve, which comes with the averaged model. Both stay open with stress_0dbm on the pending list. The scratch runs with a 1.60 V start, which approach the settled rail from below at 0 C, read at most 1.79 V on any stage output from 300 to 800 ns at ss_cold and 0 C with two stages.
+`stress` first finds the rail that the clamp holds at 0 dBm. A 1 V/ms sweep of the clamp, biased by bias_ref, gives its DC curve. The drawn core at counts 4, 3 and 2 is then held at the two rails where the clamp carries 20 uA and 1.5 mA, and the rail is taken where the rectifier's current equals the clamp's plus a 1 uA sleeping load. Count 2 gives the highest rail at every corner, and that rail is held for the whole walk. The walk issues the search's 16 words through stage_drive and rail_inv, holds each until every stage's period mean moves less than 3 mV over its last eight RF periods, and judges every terminal pair of the 174 devices of rect_core, the stage outputs and the rail. Each figure below is from `signoff sim signoff/vigor_tap.toml stress --corner C --at temp=T` with the present clamp.
+
+| corner, temperature | rail (V) | stress.vmax_v (V) | worst device | word |
+|---|---|---|---|---|
+| tt, 0 C | 1.647 | 1.832 | stage 4's coupling MIM, node b to rf_n | p10 |
+| tt, 70 C | 1.753 | 1.880 | G3, gate to drain | r1 (G3 opens) |
+| ss_cold, 0 C | 1.667 | 1.842 | stage 4's coupling MIM, node b to rf_n | p10 |
+| ss_cold, 70 C | 1.775 | 1.909 | G3, gate to vss | r1 (G3 opens) |
+| ff_hot, 0 C | 1.629 | 1.825 | stage 4's coupling MIM, node a to rf_p | p10 |
+| ff_hot, 70 C | 1.733 | 1.854 | G3, gate to drain | r1 (G3 opens) |
+
+Two causes set these figures, and both stay open with stress_0dbm on the pending list.
+
+- A stage held between two tapped nodes (p6, p10, r3, r4) keeps its inner nodes near the rail, so the RF swing adds to the rail across its coupling MIMs. At 0 C this reads 1.81 to 1.84 V steady. At 70 C the same words read 1.76 to 1.81 V.
+- When a ground switch opens (p2, p8, r1), its gate rises about 0.13 V above the rail for about 0.2 ns before the pull-down takes it to vss. The driver's fast input edge couples through its last stage.
+
+At 70 C the settled rail itself is 1.73 to 1.78 V, because the present clamp's knee rises about 1.7 mV/K, so any transient on a tapped node also crosses 1.8 V (out3 reaches 1.88 V in r3 at ss_cold). A lower clamp knee at 70 C, a driver whose last stage does not carry the ground switches' gates past the rail, and an order of moves that does not hold a stage shorted at the rail for a whole clock are the changes left to make.
+
+The earlier search's words fail as the review found. `python3 benches/stress.py --walk old --rail 1.72` holds them, with SIGNOFF_HEADER and SIGNOFF_NETLIST set to the header.spice and cells.spice that a `signoff sim` run of stress at tt and 0 C leaves in its run folder, and SIGNOFF_DIR set to a scratch folder. The 3-to-2 bridge word (count 3's switches and S2, S4) reads 2.141 V steady and 2.148 V peak on stage 4 (pfet drain to gate, node b to node a). Count 1 held reads 1.834 V steady and 1.995 V peak between a stage's inner nodes, and the 2-to-1 word reads 1.931 V steady on stage 3. At the settled rail of 1.647 V, without `--rail`, the bridge word still reads 2.071 V steady and count 1 1.950 V peak.
 
 ## Drawn schematic sheets
 
