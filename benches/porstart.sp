@@ -10,7 +10,7 @@ brel rel 0 v = v(por_n) - 0.5 * v(vrail) - 0.1
 
 .control
 set xtrtol=7
-save v(vrail) v(por_n) v(rel)
+save v(vrail) v(por_n) v(rel) v(xdut.xcore.out1) v(xdut.xcore.out2) v(xdut.xcore.out3) v(xdut.out4)
 tran 1n 3u 0 100p
 rusage trantime tranpoints traniter
 meas tran t_rel when v(rel)=0 rise=1
@@ -18,6 +18,16 @@ meas tran v_rel find v(vrail) at=t_rel
 let t_release_us = t_rel * 1e6
 echo "t_release_us = $&t_release_us"
 echo "vrail_release_v = $&v_rel"
+
+* peaks of the rail and of each stage output over the whole run
+meas tran m_vrail_max max v(vrail)
+meas tran m_out1_max max v(xdut.xcore.out1)
+meas tran m_out2_max max v(xdut.xcore.out2)
+meas tran m_out3_max max v(xdut.xcore.out3)
+meas tran m_out4_max max v(xdut.out4)
+let vpeak = max(max(max(m_vrail_max, m_out1_max), max(m_out2_max, m_out3_max)), m_out4_max)
+echo "vrail_peak_v = $&m_vrail_max"
+echo "vpeak_v = $&vpeak"
 .endc
 
 .end
