@@ -59,8 +59,11 @@ The rows that the configuration adds for the plan's budgets and its review:
 | clamp: rail at 0.6 mA, 30 samples at 0 and 70 C | at most 1.75 V | up to 1.841 V | up to 1.860 V | up to 1.828 V | clampiv | schematic | unmet, 30 of 60 samples out at each corner |
 | clamp: current at 1.45 V, 30 samples at 0 and 70 C | at most 1 uA | up to 2.04 uA | up to 1.08 uA | up to 3.56 uA | clampiv | schematic | unmet |
 | clamp: ripple after current steps | at most 5 mV | 0.11 mV | 0.11 mV | 0.12 mV | clampstep | schematic | met |
+| clamp with pbias at vss: current at 1.45 V, 0 / 70 C | at most 1 uA | 2897 / 4217 uA | 773 / 3792 uA | 3676 / 4643 uA | clampiv_nobias | schematic | unmet |
+| clamp with pbias at vss: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.336 / 1.115 V | 1.437 / 1.184 V | 1.241 / 1.068 V | clampiv_nobias | schematic | met |
+| peak of the rail and every stage output, cold start at -5 dBm on 10 pF, 0 / 70 C | at most 1.8 V | 1.685 / 1.741 V | 1.745 / 1.754 V | 1.644 / 1.726 V | porstart | extracted core, schematic blocks | met |
 
-The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. It and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures.
+The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. It and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures. With pbias held at vss the trigger's only pull-down is off and the shunt turns fully on, so the clamp is not fail-safe. It still holds the cold start, because pbias is up before the rail reaches the trigger's own drop.
 
 The model rows come from the `model` testbench, which runs the blocks at each corner, fits the averaged model, compares it with the drawn core at -10 dBm, and runs the search RTL in cocotb around it from -12 to 0 dBm. The flow rows come from `flow`, which routes the search through the stock OpenROAD flow on sky130hd.
 

@@ -70,6 +70,20 @@ The clamp in the design keeps its knee drift of about +1.7 mV/K. `clampiv` reads
 
 A faster start of pbias at ss_cold, and a hold that is decided by a current far above the trigger's nA foot, are the changes left to try.
 
+The clamp in the design is not fail-safe. Its trigger has one pull-down, M4, gated by pbias, so with pbias held at vss the diodes lift the trigger node to the rail and the shunt turns fully on. `clampiv_nobias` reads 773 uA (ss_cold, 0 C) to 4643 uA (ff_hot, 70 C) at 1.45 V, and 1.068 to 1.437 V at 0.6 mA (`signoff sim signoff/vigor_tap.toml clampiv_nobias --corner tt,ss_cold,ff_hot --at temp=0,70`). On a cold start it holds the rail, because its trigger diodes cannot conduct before the rail passes their own drop and pbias is up by then. `porstart` peaks at 1.644 to 1.754 V over the rail and every stage output, worst at ss_cold and 70 C (`signoff sim signoff/vigor_tap.toml porstart --corner tt,ss_cold,ff_hot --at temp=0,70`), so porstart_peak is met.
+
+The trigger designs below need no pbias. Each was run as a scratch netlist in place of the clamp, with a copy of the `clampiv` sweep that also holds a second clamp with pbias at vss, at every corner at 0 and 70 C, and with `clampstab` at every corner. None of them was taken.
+
+| attempt | what it gave |
+|---|---|
+| The trigger's pull-down gated by a bias cell inside the clamp: a native leaker (1/20 um, zero drive) into a native diode (1/8 um) over a regular nfet (1/8 um), which gives the same threshold difference as pbias. Three lvt diodes of 0.42/2 um over a 5.5/1 um lvt pull-down, and the shunt chain unchanged. | The local bias reads 0.16 V at ss_cold and 0 C and 0.27 V at 70 C, and three diodes carry three times its drift. The rail at 0.6 mA reads 1.383 V at tt, 0 C and 1.576 V at tt, 70 C (about +2.8 mV/K). |
+| A native pull-down at zero drive (1/4 um) under three lvt diodes of 0.42/2 um. | Drift -0.5 mV/K, but 1.345 V (ff) to 1.487 V (ss) at 0.6 mA and 0 C, because the thick-oxide native's slope factor differs from the thin-oxide diodes', and 1 uA to 0.6 mA takes 240 mV. |
+| A native pull-down of 4/16 um at zero drive under two regular nfet and two lvt diodes of 1.88/4 um, an 8/2 um lvt transconductor into a pfet mirror, and a translinear squarer (two lvt diodes of 2/2 um, an lvt follower over a native sink of 1/4 um, four lvt outputs of 2/2 um) into the existing output mirror and fourteen shunt units. The output current goes as the square of the transconductor's. | Every DC row met, with and without pbias (which it does not use): with 30 mismatch samples at each corner and at 0 and 70 C, 1.600 to 1.685 V at 0.6 mA, at least 1.473 V at 1 uA and at most 0.29 uA at 1.45 V (sigma 7.4 mV). The rail takes 130 to 155 mV from 1 uA to 0.6 mA. The 10 pF loop is unstable: 14.0 deg at tt, 29.4 deg at ss_cold and -20.8 deg at ff_hot, crossing at 1.7 to 3.5 MHz (90 deg on 1 uF). At 100 uA the squarer's nodes carry the native's sub-nA current scaled by a square root, and the transconductor's drain node alone lags 86 deg at 1 MHz. |
+| The same with a four times wider native sink, one output device and diodes of a quarter of the density, and then with a native sink of 3 x 4/1 um. | The 10 pF margin fell to -95 to -19 deg and then to -78 to -24 deg, as the faster nodes raised the crossover to 4 to 20 MHz. A native sink large enough to move the nodes to the MHz range draws several uA at ff_hot and 70 C. |
+| The trigger of the third attempt driving the existing linear chain. | 57 to 58 deg on 10 pF at every corner, but 1.699 to 1.829 V at 0.6 mA and up to 1.83 uA at 1.45 V, because the chain takes a decade of shunt current per 80 to 93 mV. |
+
+The window (1 uA at 1.45 V to 0.6 mA at 1.75 V) needs about a decade per 60 mV once corners, temperature and mismatch are taken out of it. A single transconductor in weak inversion gives 80 to 93 mV. Squaring doubles the slope but doubles the clamp's conductance as well, about 6 mS at 100 uA, so that on 10 pF the loop crosses where sub-uA nodes already lag. A squarer whose inner nodes carry a fixed share of the shunt current, as the linear chain's do, and a reference current for it that is neither pbias nor a native at zero drive, is the change left to try.
+
 ### Stress at 0 C depends on the start level
 
 At 0 C, `stress` reads a rail of 0.98 to 1.49 V over the nine words and at most 1.52 V (ss_cold), well below the rail that the clamp would hold. Scratch copies of the bench's run deck, one word each, show why (tt and 0 C, four stages, 0 dBm on 30 pF). Started at 1.72 V, the rail falls to 1.31 V within 100 ns and climbs 10 mV in the next 300 ns. Started at 1.66 V, it falls to 1.52 V. Started at 1.60 V, it rises to 1.658 V and reads 1.643 V after 800 ns. The clamp's inner nodes start at the operating point of the start level, above the 0 C knee for the first two, and move at nA currents, so the clamp shunts far more than its DC current for microseconds, and a 400 ns run on 30 pF does not reach the settled rail. At 70 C the same effect runs the other way: started at 1.60 V, the rail overshoots to 2.02 V at ss_cold (1.96 V at tt) and is still falling at 1.796 V after 800 ns. The 0 C figures of `stress` therefore understate, and the 70 C figures include part of an overshoot. A settled figure needs either runs of several microseconds a word, which the CI budget does not hold for nine words at six corners, or the rectifier's current at 0 dBm crossed with the clamp's DC curve, which comes with the averaged model. Both stay open with stress_0dbm on the pending list. The scratch runs with a 1.60 V start, which approach the settled rail from below at 0 C, read at most 1.79 V on any stage output from 300 to 800 ns at ss_cold and 0 C with two stages.
