@@ -81,9 +81,10 @@ The trigger designs below need no pbias. Each was run as a scratch netlist in pl
 | A native pull-down of 4/16 um at zero drive under two regular nfet and two lvt diodes of 1.88/4 um, an 8/2 um lvt transconductor into a pfet mirror, and a translinear squarer (two lvt diodes of 2/2 um, an lvt follower over a native sink of 1/4 um, four lvt outputs of 2/2 um) into the existing output mirror and fourteen shunt units. The output current goes as the square of the transconductor's. | Every DC row met, with and without pbias (which it does not use): with 30 mismatch samples at each corner and at 0 and 70 C, 1.600 to 1.685 V at 0.6 mA, at least 1.473 V at 1 uA and at most 0.29 uA at 1.45 V (sigma 7.4 mV). The rail takes 130 to 155 mV from 1 uA to 0.6 mA. The 10 pF loop is unstable: 14.0 deg at tt, 29.4 deg at ss_cold and -20.8 deg at ff_hot, crossing at 1.7 to 3.5 MHz (90 deg on 1 uF). At 100 uA the squarer's nodes carry the native's sub-nA current scaled by a square root, and the transconductor's drain node alone lags 86 deg at 1 MHz. |
 | The same with a four times wider native sink, one output device and diodes of a quarter of the density, and then with a native sink of 3 x 4/1 um. | The 10 pF margin fell to -95 to -19 deg and then to -78 to -24 deg, as the faster nodes raised the crossover to 4 to 20 MHz. A native sink large enough to move the nodes to the MHz range draws several uA at ff_hot and 70 C. |
 | The squarer replaced by a doubler without a reference: the mirrored current into two stacked natives of 2/2 um, whose top drives four lvt outputs of 2/1 um, and then natives of 0.5/8 um with a lower trigger stack (one regular and three lvt diodes of 0.94/4 um), so that the doubler's nodes carry 16 times the current. | The first held 1.768 to 1.819 V at 0.6 mA and 1 uA to 0.6 mA within 125 mV, with 10 pF margins of -15 to -27 deg at 23 to 25 MHz. The second held 1.631 to 1.720 V at 0.6 mA and at most 33 nA at 1.45 V, and its margins fell to -58 to -65 deg. |
+| The squarer of the third attempt beside a linear path: lvt transconductors on the trigger node straight into the output mirror, one of 20/1 um, then two of 20/1 um, then one with a single squarer output, then two of 16/1 um with a pfet gate capacitor of 8 x 8 or 16 x 16 um on the squarer's mirror node. The linear path carries the loop above the squarer's poles. | With one 20/1 um device, 1.629 to 1.685 V at 0.6 mA and at most 0.60 uA at 1.45 V, and 22 to 39 deg on 10 pF. With two, 38 to 43 deg, 1.638 to 1.705 V at 0.6 mA, and 1.05 uA at 1.45 V at ff_hot and 70 C. A single squarer output gave 33 to 35 deg, and the gate capacitor 12 to 29 and then -1 to 18 deg. The margin is taken at the lowest phase where the loop gain is at least one, and the squared path's lag reaches asin((r - 1)/(r + 1)) there, r being the ratio of the two paths' conductance to the linear one's. At ff_hot and 70 C the linear path carries only about 20 of 100 uA when it leaks 1 uA at 1.45 V, so r is about 9 and the lag about 53 deg. |
 | The trigger of the third attempt driving the existing linear chain. | 57 to 58 deg on 10 pF at every corner, but 1.699 to 1.829 V at 0.6 mA and up to 1.83 uA at 1.45 V, because the chain takes a decade of shunt current per 80 to 93 mV. |
 
-The window (1 uA at 1.45 V to 0.6 mA at 1.75 V) needs about a decade per 60 mV once corners, temperature and mismatch are taken out of it. A single transconductor in weak inversion gives 80 to 93 mV. Squaring doubles the slope but doubles the clamp's conductance as well, about 6 mS at 100 uA, so that on 10 pF the loop crosses where sub-uA nodes already lag. Faster inner nodes only raise the crossover, as the last doubler shows. The change left to try is a clamp that is steep at DC and only as steep as the linear chain above about 100 kHz: the linear chain as the fast path, beside a squared path whose slow node is held by a standing current of its own rather than by the trigger's nA, so that it neither stalls the cold start nor lags the loop.
+The window (1 uA at 1.45 V to 0.6 mA at 1.75 V) needs about a decade per 60 mV once corners, temperature and mismatch are taken out of it. A single transconductor in weak inversion gives 80 to 93 mV. Squaring doubles the slope but doubles the clamp's conductance as well, about 6 mS at 100 uA, so that on 10 pF the loop crosses where sub-uA nodes already lag. Faster inner nodes only raise the crossover, as the last doubler shows, and a linear path beside the squarer is held to a small share at 100 uA by its own leakage at 1.45 V. The 45 deg margin on 10 pF and the 1 uA at 1.45 V at ff_hot and 70 C therefore pull against each other in every pbias-free design tried here. What is left is a linear path whose share does not fall with temperature (its transconductor referred to the native pull-down, as the squarer's reference is), or a rail capacitance inside the clamp, which the POR release time at -5 dBm on 10 pF limits.
 
 ### Stress at 0 C depends on the start level
 
