@@ -17,7 +17,7 @@ vigor-tap is an RF energy-harvesting front end for SKY130. It turns 915 MHz RF b
 
 ## Results
 
-rect_core, the four stages and the stage-select switches, is drawn in Magic by `layout/rect_core.tcl` and signed off alone by `signoff run signoff/rect_core.toml`: DRC, LVS against its schematic, and PCE at -5 dBm on the netlist extracted with its capacitances, which ends in SIGNOFF PASS. Every bench of `signoff/vigor_tap.toml` that holds the core simulates that extracted netlist. The drivers (stage_drive), the reference, the divider, the comparators and the clamp are simulated from their drawn xschem sheets, and are not laid out.
+rect_core, the four stages and the stage-select switches, is drawn in Magic by `layout/rect_core.tcl` and signed off alone by `signoff run signoff/rect_core.toml`: DRC, LVS against its schematic, and PCE at -5 dBm on the netlist extracted with its capacitances, which ends in SIGNOFF PASS. The switches alone (stage_select) are signed off by `signoff run signoff/stage_select.toml`: DRC, LVS and the largest on-switch drop at 0.6 mA on their extracted netlist, with the gates set by the testbench. Every bench of `signoff/vigor_tap.toml` that holds the core simulates that extracted netlist. The drivers (stage_drive), the reference, the divider, the comparators and the clamp are simulated from their drawn xschem sheets, and are not laid out.
 
 Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENCH --corner CORNER`, at tt (27 C), ss_cold (0 C) and ff_hot (70 C), with the sources of this revision. Where a row runs at both temperature ends, the worse end is given. The mismatch figures are 30 fixed-seed samples of the same command. `make test` runs the same benches in the sign-off, which judges every row; the CI log prints its figures.
 
@@ -83,7 +83,7 @@ Run the tests and the sign-off:
 
     bash .ci/setup && make test
 
-`.ci/setup` checks for the tools, installs the Python packages of `requirements.txt` (numpy, pytest, cocotb) and `requirements-doc.txt` (matplotlib), and creates the folder that xschem needs in your home directory. `make test` builds every netlist, the logic and the core's layout from source, runs the Python tests, runs `signoff run signoff/rect_core.toml` (DRC, LVS and the extracted core) and `signoff run signoff/vigor_tap.toml` whole, and prints the pending list and the run time of every testbench.
+`.ci/setup` checks for the tools, installs the Python packages of `requirements.txt` (numpy, pytest, cocotb) and `requirements-doc.txt` (matplotlib), and creates the folder that xschem needs in your home directory. `make test` builds every netlist, the logic and the core's layout from source, runs the Python tests, runs `signoff run signoff/vigor_tap.toml` whole with `signoff run signoff/rect_core.toml` and `signoff run signoff/stage_select.toml` (DRC, LVS and one row on the drawn block alone) beside it, each into its own log under build/logs/, and prints those logs, the pending list and the run time of every testbench.
 
 ## Sources
 
