@@ -108,6 +108,19 @@ At 70 C the settled rail itself is 1.73 to 1.78 V, because the present clamp's k
 
 The earlier search's words fail as the review found. `python3 benches/stress.py --walk old --rail 1.72` holds them, with SIGNOFF_HEADER and SIGNOFF_NETLIST set to the header.spice and cells.spice that a `signoff sim` run of stress at tt and 0 C leaves in its run folder, and SIGNOFF_DIR set to a scratch folder. The 3-to-2 bridge word (count 3's switches and S2, S4) reads 2.141 V steady and 2.148 V peak on stage 4 (pfet drain to gate, node b to node a). Count 1 held reads 1.834 V steady and 1.995 V peak between a stage's inner nodes, and the 2-to-1 word reads 1.931 V steady on stage 3. At the settled rail of 1.647 V, without `--rail`, the bridge word still reads 2.071 V steady and count 1 1.950 V peak.
 
+A stage can be shorted at vss rather than at the rail only if its top has a path to ground, and stage 4's top has only S4. With count 3 parking stage 4, the 4-to-3 move must therefore hold stage 4 shorted at the rail. A scratch copy of `stress` tried a count 3 that parks stage 1 instead (C3 C4 G2 S4), with each leaving stage shorted at vss: 4 to 3 through C2 C3 C4 G2 S4, 3 to 2 through C3 C4 G2 G3 S4, C4 G2 G3 S4, C4 G3 S4 (stage 2 floating) and C4 G3 S2 S4 (stage 2 hanging from the rail), and 2 to 4 back the same way. Every hold settled, and count 3 delivered the same current as the present one (170.4 uA into 1.632 V at tt and 0 C). Each figure below is from `signoff sim signoff/vigor_tap.toml stress --corner C --at temp=T` with that copy. The last column judges the same waveforms with every driven gate clipped to the span from vss to the rail.
+
+| corner, temperature | rail (V) | stress.vmax_v (V) | worst device, word | with gates clipped (V) |
+|---|---|---|---|---|
+| tt, 0 C | 1.647 | 1.827 | C3's pfet, gate to bot3, when S2 closes | 1.731 |
+| ss_cold, 0 C | 1.668 | 1.812 | the same | 1.760 |
+| ff_hot, 0 C | 1.629 | 1.806 | the same | 1.698 |
+| tt, 70 C | 1.753 | 1.950 | the same | 1.837 |
+| ss_cold, 70 C | 1.775 | 1.982 | the same | 1.863 |
+| ff_hot, 70 C | 1.733 | 1.945 | the same | 1.809 |
+
+The coupling MIMs no longer set the figure, and at tt and 0 C the end of every hold reads at most 1.678 V. Two transients take their place. Closing S2 steps out2 by about 0.53 V in under 1 ns, which lifts the gate of C3's off pfet 0.15 to 0.22 V above the rail through its overlap, and shorting the parked stage 2 through C3 and G3 pulls bot2 to -0.09 V. Both need stage_drive to hold an off gate against a step of its channel, or a slower turn-on of the tap and chain switches. The count table is part of the plan, so the change of the parked stage waits for a review of the amended plan, and the words in the design are unchanged.
+
 ## Drawn schematic sheets
 
 The leaf schematics are drawn in xschem with wires, signal flow from left to right, vrail at the top and vss at the bottom, and the reason for each size in a note beside its device. Net labels appear only at the block's pins and on nets that would otherwise cross the whole sheet: `start`, `pg`, `nb` and `av` in the start-up and detector of bias_ref, `nsup` at the hold devices of stage_drive, `out` at the hysteresis switch and `nbias` at the second stage of the comparator. Every inner net that a testbench probes keeps its name through a wire label. Parallel devices of one size are drawn as one instance whose name lists every device (for example `M20,M21,...,M33` for the clamp's shunt units), which netlists to the same separately named devices as before. Each block has a symbol whose pin order sets the port order of its `.subckt`.
