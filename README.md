@@ -17,7 +17,7 @@ vigor-tap is an RF energy-harvesting front end for SKY130. It turns 915 MHz RF b
 
 ## Results
 
-rect_core, the four stages and the stage-select switches, is drawn in Magic by `layout/rect_core.tcl` and signed off alone by `signoff run signoff/rect_core.toml`: DRC, LVS against its schematic, and PCE at -5 dBm on the netlist extracted with its capacitances, which ends in SIGNOFF PASS. Every bench of `signoff/vigor_tap.toml` that holds the core simulates that extracted netlist. The drivers (stage_drive), the reference, the divider, the comparators and the clamp are simulated from their drawn xschem sheets, and are not laid out.
+rect_core, the four stages and the stage-select switches, is drawn in Magic by `layout/rect_core.tcl` and signed off alone by `signoff run signoff/rect_core.toml`: DRC, LVS against its schematic, and PCE at -5 dBm on the netlist extracted with its capacitances, which ends in SIGNOFF PASS. The switches alone (stage_select) are signed off by `signoff run signoff/stage_select.toml`: DRC, LVS and the largest on-switch drop at 0.6 mA on their extracted netlist, with the gates set by the testbench. Every bench of `signoff/vigor_tap.toml` that holds the core simulates that extracted netlist. The drivers (stage_drive), the reference, the divider, the comparators and the clamp are simulated from their drawn xschem sheets, and are not laid out.
 
 Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENCH --corner CORNER`, at tt (27 C), ss_cold (0 C) and ff_hot (70 C), with the sources of this revision. Where a row runs at both temperature ends, the worse end is given. The mismatch figures are 30 fixed-seed samples of the same command. `make test` runs the same benches in the sign-off, which judges every row; the CI log prints its figures.
 
@@ -31,7 +31,7 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 | rail-good falling threshold | 1.30 to 1.45 V | 1.375 V | 1.363 V | 1.397 V | thresholds | schematic | met |
 | rail-good falling threshold, 30 samples | 1.30 to 1.45 V | 1.348 to 1.406 V | 1.334 to 1.400 V | 1.370 to 1.422 V | thresholds | schematic | met |
 | quiescent current at 1.2 V | at most 700 nA (tt) | 641 nA | | | iq | schematic | met |
-| device stress at 0 dBm, nine enable words, 0 and 70 C | at most 1.8 V | 1.826 V (70 C) | 1.886 V (70 C) | 1.781 V (70 C) | stress | extracted core, schematic blocks | unmet at tt and ss_cold, see below |
+| device stress at 0 dBm, the search's 16 words and every change between them, rail settled at the clamp, 0 and 70 C | at most 1.8 V | 1.880 V (70 C) | 1.909 V (70 C) | 1.854 V (70 C) | stress | extracted core, schematic blocks | unmet at every corner, see doc/design_notes.md |
 | reference settling after a rail ramp | at most 1.0 us | 0.42 us | 0.85 us | 0.44 us | refstart | schematic | met |
 | clamp phase margin on 10 pF and 1 uF | at least 45 deg | 57.9 / 89.8 deg | 57.2 / 88.8 deg | 56.5 / 90.0 deg | clampstab | schematic | met |
 | whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.339 V | 1.251 V | 1.335 V | chain | extracted core, schematic blocks | met |
@@ -59,8 +59,11 @@ The rows that the configuration adds for the plan's budgets and its review:
 | clamp: rail at 0.6 mA, 30 samples at 0 and 70 C | at most 1.75 V | up to 1.841 V | up to 1.860 V | up to 1.828 V | clampiv | schematic | unmet, 30 of 60 samples out at each corner |
 | clamp: current at 1.45 V, 30 samples at 0 and 70 C | at most 1 uA | up to 2.04 uA | up to 1.08 uA | up to 3.56 uA | clampiv | schematic | unmet |
 | clamp: ripple after current steps | at most 5 mV | 0.11 mV | 0.11 mV | 0.12 mV | clampstep | schematic | met |
+| clamp with pbias at vss: current at 1.45 V, 0 / 70 C | at most 1 uA | 2897 / 4217 uA | 773 / 3792 uA | 3676 / 4643 uA | clampiv_nobias | schematic | unmet |
+| clamp with pbias at vss: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.336 / 1.115 V | 1.437 / 1.184 V | 1.241 / 1.068 V | clampiv_nobias | schematic | met |
+| peak of the rail and every stage output, cold start at -5 dBm on 10 pF, 0 / 70 C | at most 1.8 V | 1.685 / 1.741 V | 1.745 / 1.754 V | 1.644 / 1.726 V | porstart | extracted core, schematic blocks | met |
 
-The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. It and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures.
+The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. It and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures. With pbias held at vss the trigger's only pull-down is off and the shunt turns fully on, so the clamp is not fail-safe. It still holds the cold start, because pbias is up before the rail reaches the trigger's own drop.
 
 The model rows come from the `model` testbench, which runs the blocks at each corner, fits the averaged model, compares it with the drawn core at -10 dBm, and runs the search RTL in cocotb around it from -12 to 0 dBm. The flow rows come from `flow`, which routes the search through the stock OpenROAD flow on sky130hd.
 
@@ -80,7 +83,7 @@ Run the tests and the sign-off:
 
     bash .ci/setup && make test
 
-`.ci/setup` checks for the tools, installs the Python packages of `requirements.txt` (numpy, pytest, cocotb) and `requirements-doc.txt` (matplotlib), and creates the folder that xschem needs in your home directory. `make test` builds every netlist, the logic and the core's layout from source, runs the Python tests, runs `signoff run signoff/rect_core.toml` (DRC, LVS and the extracted core) and `signoff run signoff/vigor_tap.toml` whole, and prints the pending list and the run time of every testbench.
+`.ci/setup` checks for the tools, installs the Python packages of `requirements.txt` (numpy, pytest, cocotb) and `requirements-doc.txt` (matplotlib), and creates the folder that xschem needs in your home directory. `make test` builds every netlist, the logic and the core's layout from source, runs the Python tests, runs `signoff run signoff/vigor_tap.toml` whole with `signoff run signoff/rect_core.toml` and `signoff run signoff/stage_select.toml` (DRC, LVS and one row on the drawn block alone) beside it, each into its own log under build/logs/, and prints those logs, the pending list and the run time of every testbench.
 
 ## Sources
 

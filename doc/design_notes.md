@@ -76,9 +76,56 @@ The clamp in the design keeps its knee drift of about +1.7 mV/K. `clampiv` reads
 
 A faster start of pbias at ss_cold, and a hold that is decided by a current far above the trigger's nA foot, are the changes left to try.
 
-### Stress at 0 C depends on the start level
+The clamp in the design is not fail-safe. Its trigger has one pull-down, M4, gated by pbias, so with pbias held at vss the diodes lift the trigger node to the rail and the shunt turns fully on. `clampiv_nobias` reads 773 uA (ss_cold, 0 C) to 4643 uA (ff_hot, 70 C) at 1.45 V, and 1.068 to 1.437 V at 0.6 mA (`signoff sim signoff/vigor_tap.toml clampiv_nobias --corner tt,ss_cold,ff_hot --at temp=0,70`). On a cold start it holds the rail, because its trigger diodes cannot conduct before the rail passes their own drop and pbias is up by then. `porstart` peaks at 1.644 to 1.754 V over the rail and every stage output, worst at ss_cold and 70 C (`signoff sim signoff/vigor_tap.toml porstart --corner tt,ss_cold,ff_hot --at temp=0,70`), so porstart_peak is met.
 
-At 0 C, `stress` reads a rail of 0.98 to 1.49 V over the nine words and at most 1.52 V (ss_cold), well below the rail that the clamp would hold. Scratch copies of the bench's run deck, one word each, show why (tt and 0 C, four stages, 0 dBm on 30 pF). Started at 1.72 V, the rail falls to 1.31 V within 100 ns and climbs 10 mV in the next 300 ns. Started at 1.66 V, it falls to 1.52 V. Started at 1.60 V, it rises to 1.658 V and reads 1.643 V after 800 ns. The clamp's inner nodes start at the operating point of the start level, above the 0 C knee for the first two, and move at nA currents, so the clamp shunts far more than its DC current for microseconds, and a 400 ns run on 30 pF does not reach the settled rail. At 70 C the same effect runs the other way: started at 1.60 V, the rail overshoots to 2.02 V at ss_cold (1.96 V at tt) and is still falling at 1.796 V after 800 ns. The 0 C figures of `stress` therefore understate, and the 70 C figures include part of an overshoot. A settled figure needs either runs of several microseconds a word, which the CI budget does not hold for nine words at six corners, or the rectifier's current at 0 dBm crossed with the clamp's DC curve, which comes with the averaged model. Both stay open with stress_0dbm on the pending list. The scratch runs with a 1.60 V start, which approach the settled rail from below at 0 C, read at most 1.79 V on any stage output from 300 to 800 ns at ss_cold and 0 C with two stages.
+The trigger designs below need no pbias. Each was run as a scratch netlist in place of the clamp, with a copy of the `clampiv` sweep that also holds a second clamp with pbias at vss, at every corner at 0 and 70 C, and with `clampstab` at every corner. None of them was taken.
+
+| attempt | what it gave |
+|---|---|
+| The trigger's pull-down gated by a bias cell inside the clamp: a native leaker (1/20 um, zero drive) into a native diode (1/8 um) over a regular nfet (1/8 um), which gives the same threshold difference as pbias. Three lvt diodes of 0.42/2 um over a 5.5/1 um lvt pull-down, and the shunt chain unchanged. | The local bias reads 0.16 V at ss_cold and 0 C and 0.27 V at 70 C, and three diodes carry three times its drift. The rail at 0.6 mA reads 1.383 V at tt, 0 C and 1.576 V at tt, 70 C (about +2.8 mV/K). |
+| A native pull-down at zero drive (1/4 um) under three lvt diodes of 0.42/2 um. | Drift -0.5 mV/K, but 1.345 V (ff) to 1.487 V (ss) at 0.6 mA and 0 C, because the thick-oxide native's slope factor differs from the thin-oxide diodes', and 1 uA to 0.6 mA takes 240 mV. |
+| A native pull-down of 4/16 um at zero drive under two regular nfet and two lvt diodes of 1.88/4 um, an 8/2 um lvt transconductor into a pfet mirror, and a translinear squarer (two lvt diodes of 2/2 um, an lvt follower over a native sink of 1/4 um, four lvt outputs of 2/2 um) into the existing output mirror and fourteen shunt units. The output current goes as the square of the transconductor's. | Every DC row met, with and without pbias (which it does not use): with 30 mismatch samples at each corner and at 0 and 70 C, 1.600 to 1.685 V at 0.6 mA, at least 1.473 V at 1 uA and at most 0.29 uA at 1.45 V (sigma 7.4 mV). The rail takes 130 to 155 mV from 1 uA to 0.6 mA. The 10 pF loop is unstable: 14.0 deg at tt, 29.4 deg at ss_cold and -20.8 deg at ff_hot, crossing at 1.7 to 3.5 MHz (90 deg on 1 uF). At 100 uA the squarer's nodes carry the native's sub-nA current scaled by a square root, and the transconductor's drain node alone lags 86 deg at 1 MHz. |
+| The same with a four times wider native sink, one output device and diodes of a quarter of the density, and then with a native sink of 3 x 4/1 um. | The 10 pF margin fell to -95 to -19 deg and then to -78 to -24 deg, as the faster nodes raised the crossover to 4 to 20 MHz. A native sink large enough to move the nodes to the MHz range draws several uA at ff_hot and 70 C. |
+| The squarer replaced by a doubler without a reference: the mirrored current into two stacked natives of 2/2 um, whose top drives four lvt outputs of 2/1 um, and then natives of 0.5/8 um with a lower trigger stack (one regular and three lvt diodes of 0.94/4 um), so that the doubler's nodes carry 16 times the current. | The first held 1.768 to 1.819 V at 0.6 mA and 1 uA to 0.6 mA within 125 mV, with 10 pF margins of -15 to -27 deg at 23 to 25 MHz. The second held 1.631 to 1.720 V at 0.6 mA and at most 33 nA at 1.45 V, and its margins fell to -58 to -65 deg. |
+| The squarer of the third attempt beside a linear path: lvt transconductors on the trigger node straight into the output mirror, one of 20/1 um, then two of 20/1 um, then one with a single squarer output, then two of 16/1 um with a pfet gate capacitor of 8 x 8 or 16 x 16 um on the squarer's mirror node. The linear path carries the loop above the squarer's poles. | With one 20/1 um device, 1.629 to 1.685 V at 0.6 mA and at most 0.60 uA at 1.45 V, and 22 to 39 deg on 10 pF. With two, 38 to 43 deg, 1.638 to 1.705 V at 0.6 mA, and 1.05 uA at 1.45 V at ff_hot and 70 C. A single squarer output gave 33 to 35 deg, and the gate capacitor 12 to 29 and then -1 to 18 deg. The margin is taken at the lowest phase where the loop gain is at least one, and the squared path's lag reaches asin((r - 1)/(r + 1)) there, r being the ratio of the two paths' conductance to the linear one's. At ff_hot and 70 C the linear path carries only about 20 of 100 uA when it leaks 1 uA at 1.45 V, so r is about 9 and the lag about 53 deg. |
+| The trigger of the third attempt driving the existing linear chain. | 57 to 58 deg on 10 pF at every corner, but 1.699 to 1.829 V at 0.6 mA and up to 1.83 uA at 1.45 V, because the chain takes a decade of shunt current per 80 to 93 mV. |
+
+The window (1 uA at 1.45 V to 0.6 mA at 1.75 V) needs about a decade per 60 mV once corners, temperature and mismatch are taken out of it. A single transconductor in weak inversion gives 80 to 93 mV. Squaring doubles the slope but doubles the clamp's conductance as well, about 6 mS at 100 uA, so that on 10 pF the loop crosses where sub-uA nodes already lag. Faster inner nodes only raise the crossover, as the last doubler shows, and a linear path beside the squarer is held to a small share at 100 uA by its own leakage at 1.45 V. The 45 deg margin on 10 pF and the 1 uA at 1.45 V at ff_hot and 70 C therefore pull against each other in every pbias-free design tried here. What is left is a linear path whose share does not fall with temperature (its transconductor referred to the native pull-down, as the squarer's reference is), or a rail capacitance inside the clamp, which the POR release time at -5 dBm on 10 pF limits.
+
+### Stress at 0 dBm
+
+`stress` first finds the rail that the clamp holds at 0 dBm. A 1 V/ms sweep of the clamp, biased by bias_ref, gives its DC curve. The drawn core at counts 4, 3 and 2 is then held at the two rails where the clamp carries 20 uA and 1.5 mA, and the rail is taken where the rectifier's current equals the clamp's plus a 1 uA sleeping load. Count 2 gives the highest rail at every corner, and that rail is held for the whole walk. The walk issues the search's 16 words through stage_drive and rail_inv, holds each until every stage's period mean moves less than 3 mV over its last eight RF periods, and judges every terminal pair of the 174 devices of rect_core, the stage outputs and the rail. Each figure below is from `signoff sim signoff/vigor_tap.toml stress --corner C --at temp=T` with the present clamp.
+
+| corner, temperature | rail (V) | stress.vmax_v (V) | worst device | word |
+|---|---|---|---|---|
+| tt, 0 C | 1.647 | 1.832 | stage 4's coupling MIM, node b to rf_n | p10 |
+| tt, 70 C | 1.753 | 1.880 | G3, gate to drain | r1 (G3 opens) |
+| ss_cold, 0 C | 1.667 | 1.842 | stage 4's coupling MIM, node b to rf_n | p10 |
+| ss_cold, 70 C | 1.775 | 1.909 | G3, gate to vss | r1 (G3 opens) |
+| ff_hot, 0 C | 1.629 | 1.825 | stage 4's coupling MIM, node a to rf_p | p10 |
+| ff_hot, 70 C | 1.733 | 1.854 | G3, gate to drain | r1 (G3 opens) |
+
+Two causes set these figures, and both stay open with stress_0dbm on the pending list.
+
+- A stage held between two tapped nodes (p6, p10, r3, r4) keeps its inner nodes near the rail, so the RF swing adds to the rail across its coupling MIMs. At 0 C this reads 1.81 to 1.84 V steady. At 70 C the same words read 1.76 to 1.81 V.
+- When a ground switch opens (p2, p8, r1), its gate rises about 0.13 V above the rail for about 0.2 ns before the pull-down takes it to vss. The driver's fast input edge couples through its last stage.
+
+At 70 C the settled rail itself is 1.73 to 1.78 V, because the present clamp's knee rises about 1.7 mV/K, so any transient on a tapped node also crosses 1.8 V (out3 reaches 1.88 V in r3 at ss_cold). A lower clamp knee at 70 C, a driver whose last stage does not carry the ground switches' gates past the rail, and an order of moves that does not hold a stage shorted at the rail for a whole clock are the changes left to make.
+
+The earlier search's words fail as the review found. `python3 benches/stress.py --walk old --rail 1.72` holds them, with SIGNOFF_HEADER and SIGNOFF_NETLIST set to the header.spice and cells.spice that a `signoff sim` run of stress at tt and 0 C leaves in its run folder, and SIGNOFF_DIR set to a scratch folder. The 3-to-2 bridge word (count 3's switches and S2, S4) reads 2.141 V steady and 2.148 V peak on stage 4 (pfet drain to gate, node b to node a). Count 1 held reads 1.834 V steady and 1.995 V peak between a stage's inner nodes, and the 2-to-1 word reads 1.931 V steady on stage 3. At the settled rail of 1.647 V, without `--rail`, the bridge word still reads 2.071 V steady and count 1 1.950 V peak.
+
+A stage can be shorted at vss rather than at the rail only if its top has a path to ground, and stage 4's top has only S4. With count 3 parking stage 4, the 4-to-3 move must therefore hold stage 4 shorted at the rail. A scratch copy of `stress` tried a count 3 that parks stage 1 instead (C3 C4 G2 S4), with each leaving stage shorted at vss: 4 to 3 through C2 C3 C4 G2 S4, 3 to 2 through C3 C4 G2 G3 S4, C4 G2 G3 S4, C4 G3 S4 (stage 2 floating) and C4 G3 S2 S4 (stage 2 hanging from the rail), and 2 to 4 back the same way. Every hold settled, and count 3 delivered the same current as the present one (170.4 uA into 1.632 V at tt and 0 C). Each figure below is from `signoff sim signoff/vigor_tap.toml stress --corner C --at temp=T` with that copy. The last column judges the same waveforms with every driven gate clipped to the span from vss to the rail.
+
+| corner, temperature | rail (V) | stress.vmax_v (V) | worst device, word | with gates clipped (V) |
+|---|---|---|---|---|
+| tt, 0 C | 1.647 | 1.827 | C3's pfet, gate to bot3, when S2 closes | 1.731 |
+| ss_cold, 0 C | 1.668 | 1.812 | the same | 1.760 |
+| ff_hot, 0 C | 1.629 | 1.806 | the same | 1.698 |
+| tt, 70 C | 1.753 | 1.950 | the same | 1.837 |
+| ss_cold, 70 C | 1.775 | 1.982 | the same | 1.863 |
+| ff_hot, 70 C | 1.733 | 1.945 | the same | 1.809 |
+
+The coupling MIMs no longer set the figure, and at tt and 0 C the end of every hold reads at most 1.678 V. Two transients take their place. Closing S2 steps out2 by about 0.53 V in under 1 ns, which lifts the gate of C3's off pfet 0.15 to 0.22 V above the rail through its overlap, and shorting the parked stage 2 through C3 and G3 pulls bot2 to -0.09 V. Both need stage_drive to hold an off gate against a step of its channel, or a slower turn-on of the tap and chain switches. The count table is part of the plan, so the change of the parked stage waits for a review of the amended plan, and the words in the design are unchanged.
 
 ## Drawn schematic sheets
 
