@@ -86,7 +86,7 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | comparator delay, 0.1 V overdrive | POR, both edges | 0.24 | 0.35 | 0.58 | us | model (delay run) | schematic |
 | quiescent current | 1.2 V, reference, divider, comparators, clamp | | 641 | | nA | iq | schematic |
 | switch driver current | 1.2 V, four-stage word | 0.0002 | 0.026 | 1.99 | uA | model (leakage run) | schematic |
-| search logic leakage | Liberty of the nearest corner, 201 cells | 0.00001 | 0.0004 | 0.79 | uA | model (Yosys and Liberty) | synthesised |
+| search logic leakage | Liberty of the nearest corner, 252 cells | not run | 0.0005 | 0.86 | uA | model (Yosys and Liberty) | synthesised |
 | reference settling after a rail ramp | fast and slow ramp | 0.42 | 0.42 | 0.85 | us | refstart | schematic |
 | clamp phase margin | 10 pF and 1 uF store | 56.5 | 57.9 | 90.0 | deg | clampstab | schematic |
 | rail with 0.6 mA in the clamp | 0 and 70 C | 1.665 | 1.801 | 1.821 | V | clampiv | schematic |
@@ -100,7 +100,7 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | model against transistors | current into 1.2 V at -10 dBm | 3.3 | 3.3 | 4.1 | % | model | model and extracted |
 | routed search, worst slack | slow and fast libraries, 5% derate | | 0.209 | | ns | flow | routed |
 
-The clamp rows miss the specification's limits at 70 C (knee at most 1.75 V) and at 0 C (leakage at most 1 uA at 1.45 V), and the stress row (at most 1.8 V) misses at every corner and at both temperatures. At 0 C a stage held between two tapped nodes puts 1.81 to 1.84 V across its coupling capacitors, and at 70 C a ground switch's gate passes the rail when the switch opens. The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.860 V at 0.6 mA and up to 3.56 uA at 1.45 V (the sign-off's 30-sample runs). The switch drivers draw 1.99 uA at ff_hot and the logic about 0.79 uA (its Liberty at 100 C), against a plan of 300 nA for both, and the model carries both currents.
+The clamp rows miss the specification's limits at 70 C (knee at most 1.75 V) and at 0 C (leakage at most 1 uA at 1.45 V), and the stress row (at most 1.8 V) misses at every corner and at both temperatures. At 0 C a stage held between two tapped nodes puts 1.81 to 1.84 V across its coupling capacitors, and at 70 C a ground switch's gate passes the rail when the switch opens. The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.860 V at 0.6 mA and up to 3.56 uA at 1.45 V (the sign-off's 30-sample runs). The switch drivers draw 1.99 uA at ff_hot and the logic about 0.86 uA (its Liberty at 100 C), 2.85 uA together against the 2.8 uA that the search was proven with, and the model carries both currents.
 
 The extracted core against its schematic, both at the same match, by `signoff sim ... --schematic` for the schematic: PCE 37.9 / 33.2 / 41.9% extracted against 35.4 / 28.4 / 40.6% (tt / ss_cold / ff_hot). `drops` on the switches as extracted against their schematic: 37.0 / 40.9 / 35.8 mV against 41.5 / 45.2 / 41.2 mV at 0.6 mA. The blocks' shortest testbenches were also run at the crossings of the specified ranges (ss at 0 C with low passives, ff at 70 C on a 1.2 V rail with high passives, ss at 70 C and ff at 0 C), and doc/crossings.md holds each figure. Every block works there, and the two misses are the clamp's.
 
