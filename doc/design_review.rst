@@ -124,7 +124,7 @@ The corners, the drawn core and the averaged model were then read the same way, 
    * - C2
      - In the same run the 4-to-3 move leaves bot4 floating while C4 and S4 open, so out4 reaches 1.948 V for 3.2 ns, and the 3-to-2 move kicks bot4 to -0.20 V. Each edge kicks the ground switches' gates about 0.15 V past the rails.
      - serious
-     - A stage that leaves or joins a chain moves one end at a time, one switch change a clock, and each move waits until its free end has settled to the stage's own open-circuit voltage (D1). The drivers' edges are slowed so that no gate leaves the rails.
+     - A stage that leaves or joins a chain moves one end at a time, one switch change a clock, and each word of a move is held until the moving stage's free end has settled to its own open-circuit voltage (D1). The chain and tap switch drivers are widened so that an off gate is held harder against a step of its channel. The kick is smaller but not gone, and stays open with stress_0dbm.
      - ``stress`` follows every change of the search's paths (4 to 3, 3 to 2, 2 back to 4) with the peak taken through each change, and prints each stage's top-to-bottom voltage after every move
    * - C3
      - The old ``stress`` started the rail at 1.72 V on 30 pF and judged 150 to 400 ns later. At 0 C the rail had collapsed to 0.98 to 1.49 V, so that half of the row could not fail, and at 70 C the figure held part of an overshoot.
@@ -172,7 +172,7 @@ The amended plan was read once more for faults between its parts. These findings
      - Closing G4 while S4 is still on puts stage 4 alone between vss and a tap, and its storage capacitor then holds about 1.7 V across the parked stage. Releasing the bottom first lets the stage pump out4 above the rail.
      - serious
      - The 4-to-3 move opens C4, waits until bot4 has fallen to the rail less the stage's open-circuit voltage, then opens S4 and only then closes G4. The other moves follow the same rule.
-     - ``stress`` prints each stage's top-to-bottom voltage after every move, and ``rtl`` checks that each issued word differs from the last by one switch and follows a dwell
+     - ``stress`` prints each stage's top-to-bottom voltage after every move, and ``rtl`` fails on a word outside the safe set, on a change that is not a step of the moves' paths, and on a word held for fewer than its settling clocks
    * - D2
      - No row bounded the rail on a cold start, and the drift-nulled clamp peaked at 1.94 V in ``porstart`` at ff_hot. A clamp that shuts off without bias would pass a one-sided fail-safe row.
      - serious
@@ -181,7 +181,7 @@ The amended plan was read once more for faults between its parts. These findings
    * - D3
      - The drivers draw 1.99 uA and the logic 0.79 uA at ff_hot against a plan of 300 nA, and search_rail_min reads 1.232 V there, 32 mV above its floor.
      - serious
-     - The budget table carries the measured currents. Holding drivers and logic at most 2.8 uA at ff_hot as a row, and finding the step that sets the ff_hot figure, are open work.
+     - The budget table carries the measured currents. With the larger word table the drivers and logic read 2.85 uA at ff_hot (``model`` at ff_hot), over the 2.8 uA that the search was proven with. Holding them to it as a row, and finding the step that sets the ff_hot figure, are open work.
      - open: row search_rail_min with the measured currents in the model
    * - D4
      - A clamp node of 3 pF settles in 1 us only with about 110 nA, and iq already reads 641 nA of 700 at tt.
