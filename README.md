@@ -44,7 +44,7 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 | settled count above the fewest that holds | at most 1 | 1 | not run | 1 | model | model | met at tt and ff_hot |
 | search self-check failures in cocotb | 0 | 0 | not run | 0 | model | model, RTL | met at tt and ff_hot |
 | model against transistors, into 1.2 V at -10 dBm | at most 10% | 3.3% | not run | 4.0% | model | model, extracted core | met at tt and ff_hot |
-| routed search: worst slack, slow and fast, 5% derate | at least 0 ns | 0.209 ns | | | flow | routed | met |
+| routed search: worst slack, slow and fast, 5% derate | at least 0 ns | 0.200 ns | | | flow | routed | met |
 | routed search: violations after detailed routing | 0 | 0 | | | flow | routed | met |
 
 The rows that the configuration adds for the plan's budgets and its review:

@@ -98,7 +98,7 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | lowest rail under the search | -12 to 0 dBm, steps and burst phases | 1.232 | 1.361 | 1.361 | V | model | model |
 | settled count above the fewest that holds | -12 to 0 dBm | | 1 | 1 | stages | model | model |
 | model against transistors | current into 1.2 V at -10 dBm | 3.3 | 3.3 | 4.1 | % | model | model and extracted |
-| routed search, worst slack | slow and fast libraries, 5% derate | | 0.209 | | ns | flow | routed |
+| routed search, worst slack | slow and fast libraries, 5% derate | | 0.200 | | ns | flow | routed |
 
 The clamp rows miss the specification's limits at 70 C (knee at most 1.75 V) and at 0 C (leakage at most 1 uA at 1.45 V), and the stress row (at most 1.8 V) misses at every corner and at both temperatures. At 0 C a stage held between two tapped nodes puts 1.81 to 1.84 V across its coupling capacitors, and at 70 C a ground switch's gate passes the rail when the switch opens. The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.860 V at 0.6 mA and up to 3.56 uA at 1.45 V (the sign-off's 30-sample runs). The switch drivers draw 1.99 uA at ff_hot and the logic about 0.86 uA (its Liberty at 100 C), 2.85 uA together against the 2.8 uA that the search was proven with, and the model carries both currents.
 
@@ -175,7 +175,7 @@ rect_core measures 122.2 by 166.5 um (0.020 mm2). `layout/rect_core.tcl` draws i
 
 ![stage_search layout](stage_search_layout.png)
 
-The stage search is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`). It holds 231 cells on a core of 5172 um2. Timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, its worst setup slack is 4.397 ns and its worst hold slack 0.209 ns. The setup figure is the 5 ns bound on the asynchronous rail_good and por_n, because every register path has the whole 30.5 us cycle. The detailed router leaves no violation.
+The stage search is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`). It holds 314 cells on a core of 5991 um2 (`signoff sim signoff/vigor_tap.toml flow`). Timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, its worst setup slack is 4.39 ns and its worst hold slack 0.200 ns. The setup figure is the 5 ns bound on the asynchronous rail_good and por_n, because every register path has the whole 30.5 us cycle. The detailed router leaves no violation.
 
 ## Regenerating the figures
 
