@@ -31,7 +31,7 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 | rail-good falling threshold | 1.30 to 1.45 V | 1.375 V | 1.363 V | 1.397 V | thresholds | schematic | met |
 | rail-good falling threshold, 30 samples | 1.30 to 1.45 V | 1.348 to 1.406 V | 1.334 to 1.400 V | 1.370 to 1.422 V | thresholds | schematic | met |
 | quiescent current at 1.2 V | at most 700 nA (tt) | 641 nA | | | iq | schematic | met |
-| device stress at 0 dBm, the search's 16 words and every change between them, rail settled at the clamp, 0 and 70 C | at most 1.8 V | 1.880 V (70 C) | 1.909 V (70 C) | 1.854 V (70 C) | stress | extracted core, schematic blocks | unmet at every corner, see doc/design_notes.md |
+| device stress at 0 dBm, the search's 16 words and every change between them, rail settled at the clamp, 0 and 70 C | at most 1.8 V | 1.832 V (0 C) | 1.851 V (70 C) | 1.825 V (0 C) | stress | extracted core, schematic blocks | unmet at every corner, see doc/design_notes.md |
 | reference settling after a rail ramp | at most 1.0 us | 0.42 us | 0.85 us | 0.44 us | refstart | schematic | met |
 | clamp phase margin on 10 pF and 1 uF | at least 45 deg | 57.9 / 89.8 deg | 57.2 / 88.8 deg | 56.5 / 90.0 deg | clampstab | schematic | met |
 | whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.542 V | 1.545 V | not run | chain | extracted core, schematic blocks | met at tt and ss_cold |

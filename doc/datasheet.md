@@ -91,7 +91,7 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | clamp phase margin | 10 pF and 1 uF store | 56.5 | 57.9 | 90.0 | deg | clampstab | schematic |
 | rail with 0.6 mA in the clamp | 0 and 70 C | 1.665 | 1.801 | 1.821 | V | clampiv | schematic |
 | clamp current at 1.45 V | 0 and 70 C | 0.22 | 0.93 | 1.62 | uA | clampiv | schematic |
-| highest device voltage at 0 dBm | 16 words and their changes, settled rail, 0 and 70 C | 1.854 | 1.880 | 1.909 | V | stress | extracted |
+| highest device voltage at 0 dBm | 16 words and their changes, settled rail, 0 and 70 C | 1.825 | 1.832 | 1.851 | V | stress | extracted |
 | largest on-switch drop | 3 uA, four stages | 0.5 | 1.3 | 4.1 | mV | drops | extracted switches |
 | largest on-switch drop | 0.6 mA, counts 1 to 4 | 35.8 | 37.0 | 40.9 | mV | drops | extracted switches |
 | lowest rail once rail-good rose | whole chain, cold start at -5 dBm | 1.251 | 1.339 | 1.339 | V | chain | extracted |
@@ -100,7 +100,7 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | model against transistors | current into 1.2 V at -10 dBm | 3.3 | 3.3 | 4.1 | % | model | model and extracted |
 | routed search, worst slack | slow and fast libraries, 5% derate | | 0.200 | | ns | flow | routed |
 
-The clamp rows miss the specification's limits at 70 C (knee at most 1.75 V) and at 0 C (leakage at most 1 uA at 1.45 V), and the stress row (at most 1.8 V) misses at every corner and at both temperatures. At 0 C a stage held between two tapped nodes puts 1.81 to 1.84 V across its coupling capacitors, and at 70 C a ground switch's gate passes the rail when the switch opens. The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.860 V at 0.6 mA and up to 3.56 uA at 1.45 V (the sign-off's 30-sample runs). The switch drivers draw 1.99 uA at ff_hot and the logic about 0.86 uA (its Liberty at 100 C), 2.85 uA together against the 2.8 uA that the search was proven with, and the model carries both currents.
+The clamp rows miss the specification's limits at 70 C (knee at most 1.75 V) and at 0 C (leakage at most 1 uA at 1.45 V), and the stress row (at most 1.8 V) misses at every corner, met only at ff_hot and 70 C. At 0 C a stage held between two tapped nodes puts 1.83 to 1.84 V across its coupling capacitors, and at 70 C out3 passes the clamp's high rail for a few nanoseconds when a chain switch closes. The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.860 V at 0.6 mA and up to 3.56 uA at 1.45 V (the sign-off's 30-sample runs). The switch drivers draw 1.99 uA at ff_hot and the logic about 0.86 uA (its Liberty at 100 C), 2.85 uA together against the 2.8 uA that the search was proven with, and the model carries both currents.
 
 The extracted core against its schematic, both at the same match, by `signoff sim ... --schematic` for the schematic: PCE 37.9 / 33.2 / 41.9% extracted against 35.4 / 28.4 / 40.6% (tt / ss_cold / ff_hot). `drops` on the switches as extracted against their schematic: 37.0 / 40.9 / 35.8 mV against 41.5 / 45.2 / 41.2 mV at 0.6 mA. The blocks' shortest testbenches were also run at the crossings of the specified ranges (ss at 0 C with low passives, ff at 70 C on a 1.2 V rail with high passives, ss at 70 C and ff at 0 C), and doc/crossings.md holds each figure. Every block works there, and the two misses are the clamp's.
 

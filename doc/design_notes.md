@@ -112,6 +112,19 @@ Two causes set these figures, and both stay open with stress_0dbm on the pending
 
 At 70 C the settled rail itself is 1.73 to 1.78 V, because the present clamp's knee rises about 1.7 mV/K, so any transient on a tapped node also crosses 1.8 V (out3 reaches 1.88 V in r3 at ss_cold). A lower clamp knee at 70 C, a driver whose last stage does not carry the ground switches' gates past the rail, and an order of moves that does not hold a stage shorted at the rail for a whole clock are the changes left to make.
 
+The table above was made with the earlier switch drivers. With the chain and tap switch drivers widened and the ground switch drivers' pull-up made a regular pfet (stage_drive as it stands), the same runs read as follows.
+
+| corner, temperature | rail (V) | stress.vmax_v (V) | worst device | word |
+|---|---|---|---|---|
+| tt, 0 C | 1.647 | 1.832 | stage 4's coupling MIM, node b to rf_n | p10 |
+| tt, 70 C | 1.753 | 1.820 | out3 to vss, 3.3 ns after the edge | r3 |
+| ss_cold, 0 C | 1.667 | 1.842 | stage 4's coupling MIM, node b to rf_n | p10 |
+| ss_cold, 70 C | 1.775 | 1.851 | out3 to vss, 3.8 ns after the edge | r3 |
+| ff_hot, 0 C | 1.629 | 1.825 | stage 4's coupling MIM, node a to rf_p | p10 |
+| ff_hot, 70 C | 1.733 | 1.793 | out3 to vss, 2.7 ns after the edge | r3 |
+
+The ground switches' gates no longer set any figure, and ff_hot at 70 C is met. At 0 C the stage shorted at the rail in p10 still sets the figure, which only a move that shorts the leaving stage at vss removes (below). At 70 C out3 passes the rail by 45 to 76 mV for a few ns when C3 closes in r3, on a rail that the clamp holds at 1.73 to 1.78 V, so the row there waits on the clamp's knee as well.
+
 The earlier search's words fail as the review found. `python3 benches/stress.py --walk old --rail 1.72` holds them, with SIGNOFF_HEADER and SIGNOFF_NETLIST set to the header.spice and cells.spice that a `signoff sim` run of stress at tt and 0 C leaves in its run folder, and SIGNOFF_DIR set to a scratch folder. The 3-to-2 bridge word (count 3's switches and S2, S4) reads 2.141 V steady and 2.148 V peak on stage 4 (pfet drain to gate, node b to node a). Count 1 held reads 1.834 V steady and 1.995 V peak between a stage's inner nodes, and the 2-to-1 word reads 1.931 V steady on stage 3. At the settled rail of 1.647 V, without `--rail`, the bridge word still reads 2.071 V steady and count 1 1.950 V peak.
 
 A stage can be shorted at vss rather than at the rail only if its top has a path to ground, and stage 4's top has only S4. With count 3 parking stage 4, the 4-to-3 move must therefore hold stage 4 shorted at the rail. A scratch copy of `stress` tried a count 3 that parks stage 1 instead (C3 C4 G2 S4), with each leaving stage shorted at vss: 4 to 3 through C2 C3 C4 G2 S4, 3 to 2 through C3 C4 G2 G3 S4, C4 G2 G3 S4, C4 G3 S4 (stage 2 floating) and C4 G3 S2 S4 (stage 2 hanging from the rail), and 2 to 4 back the same way. Every hold settled, and count 3 delivered the same current as the present one (170.4 uA into 1.632 V at tt and 0 C). Each figure below is from `signoff sim signoff/vigor_tap.toml stress --corner C --at temp=T` with that copy. The last column judges the same waveforms with every driven gate clipped to the span from vss to the rail.
