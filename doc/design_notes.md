@@ -86,6 +86,23 @@ The trigger designs below need no pbias. Each was run as a scratch netlist in pl
 
 The window (1 uA at 1.45 V to 0.6 mA at 1.75 V) needs about a decade per 60 mV once corners, temperature and mismatch are taken out of it. A single transconductor in weak inversion gives 80 to 93 mV. Squaring doubles the slope but doubles the clamp's conductance as well, about 6 mS at 100 uA, so that on 10 pF the loop crosses where sub-uA nodes already lag. Faster inner nodes only raise the crossover, as the last doubler shows, and a linear path beside the squarer is held to a small share at 100 uA by its own leakage at 1.45 V. The 45 deg margin on 10 pF and the 1 uA at 1.45 V at ff_hot and 70 C therefore pull against each other in every pbias-free design tried here. What is left is a linear path whose share does not fall with temperature (its transconductor referred to the native pull-down, as the squarer's reference is), or a rail capacitance inside the clamp, which the POR release time at -5 dBm on 10 pF limits.
 
+#### Rail capacitance, referred linear paths and a retuned trigger
+
+Three more directions were run the same way, each as a scratch netlist in place of the clamp with the copy of the `clampiv` sweep (nominal and with 30 mismatch samples at every corner, 0 and 70 C) and with `signoff sim signoff/vigor_tap.toml clampstab --corner tt,ss_cold,ff_hot --at cstore=10p` on that netlist. None of them was taken. The base is the fifth design above, the squarer beside two 20/1 um lvt transconductors, which gives 42.9, 42.5 and 37.6 deg on 10 pF at tt, ss_cold and ff_hot, 1.624 to 1.720 V at 0.6 mA and up to 1.48 uA at 1.45 V at ff_hot and 70 C with mismatch.
+
+| attempt | what it gave |
+|---|---|
+| A MIM (cap_mim_m3_1) from vrail to vss inside the clamp, square sides of 20 to 70 um and 150 um (about 0.8 to 10 pF and 45 pF), under the squarer beside the linear path and under the squarer alone. | 43.0 to 43.5, 42.5 to 42.6 and 38.0 to 41.3 deg for 20 to 70 um beside the linear path, 28.5, 35.9 and -25.4 deg for 60 um with the squarer alone. At 70 um the tt figure comes from a crossing at 5.3 GHz and ss_cold prints no margin, and at 150 um no corner prints one. |
+| The same clamps without the MIM on a larger store (`--at cstore=15p` to `300p`), which is the loop that a rail capacitance inside the clamp really closes. | Beside the linear path, 42.9 and 42.5 deg at tt and ss_cold from 15 to 300 pF, and 37.6 deg at ff_hot up to 50 pF, 38.6 at 100 pF and 46.7 at 300 pF. The squarer alone reaches 29.8, 35.8 and 23.5 deg at 300 pF. |
+| A linear path referred to the squarer's own native reference: ten lvt devices of 2/2 um on the squarer's lower diode, so that the linear current is a fixed copy of the transconductor's and its share at 100 uA grows with the native's current. Then five. | 19.2, 38.6 and -25.1 deg on 10 pF (five: 17.2, 37.5 and -25.7), 1.616 to 1.663 V at 0.6 mA and 1.44 uA at 1.45 V at ff_hot and 70 C. The copy is taken from a squarer node, so it lags with the squarer. |
+| A native transconductor on the trigger node, whose threshold tracks the native pull-down's over process and temperature: 2/4 um, 8/1 um and 0.42/20 um. | The leakage at 1.45 V now spans only a factor of 2 to 11 over corners and temperature, but a native at the trigger's 0.07 to 0.17 V is above threshold, so its current barely grows between 1.45 V and the knee. At 0.42/20 um it leaks 0.07 to 0.79 uA and gives 26.6, 36.9 and -11.5 deg. At 2/4 um it gives 62 to 64 deg but leaks 11 to 24 uA. |
+| The trigger retuned for a narrower spread, three regular nfet diodes and one lvt diode of 6/4 um over a native pull-down of 4/4 um, with four linear transconductors of 20/1 um, three squarer outputs and a 2/2 um pfet mirror into the squarer. | 47.9, 45.9 and 48.5 deg on 10 pF, and 72.7 to 89.5 deg on 1 uF with the 1/1 um mirror. With 30 samples, 1.671 to 1.729 V at 0.6 mA, but up to 1.129 uA at 1.45 V at ff_hot and 70 C (0.69 uA nominal, sigma 0.11 uA). The same with a native of 8/8 um and diodes of 8/4 um halves the mismatch (0.54 uA nominal) but reads 1.715 to 1.738 V nominal and 39.1 to 44.4 deg. |
+| The retuned trigger with diodes of 7/6 um (three regular nfet and one lvt) over the 4/4 um native, and otherwise as above. | With 30 samples at every corner and 0 and 70 C, 1.675 to 1.729 V at 0.6 mA and at most 0.899 uA at 1.45 V (ff_hot, 70 C), 48.1, 46.3 and 48.6 deg on 10 pF and 72.7 to 89.5 deg on 1 uF. It needs no pbias, so `clampiv_nobias` reads the same. `iq` fails with 955 nA at tt, of which the clamp draws 373 nA between 15 and 20 us, while the slow sweep reads 20 nA at 1.2 V. The clamp is still settling from the 1 us ramp to 1.2 V. The ramp lifts the trigger node through the 4/4 um pfet capacitor, and below the diodes' drop only the native pull-down, near zero drain voltage, discharges it, so t reads 0.10 V at 18 us and 11 mV at 99 us and the clamp's current 250 nA at 20 us and 16 nA at 99 us. Without that capacitor the 10 pF margin falls to 23 to 28 deg. `porstart` is met, with a release at 0.33 to 0.44 us and a peak of 1.42 to 1.63 V at every corner at 0 and 70 C. |
+
+Inside the clamp a capacitance cannot help. The bench breaks the loop at the rail and takes the clamp's own branch current, so a capacitance Ci inside the clamp adds j omega Ci to it and the loop gain tends to Ci/Cs above the crossover. With Ci at least the store, the gain never falls below one and no margin is printed. The loop that the capacitance really closes is the clamp on a larger store, and there the margin does not move, because the lowest phase is reached near 170 kHz at tt (gain about 63) and near 1 MHz at ff_hot (gain about 10), where the squared path gives way to the linear one. Moving that dip below unity gain needs 10 to 60 times the 10 pF store, far beyond 150 x 150 um of MIM.
+
+How the linear path is referred does not change the bound either. At a fixed 100 uA the share of any weak-inversion linear path is at most its leakage at 1.45 V times exp((V100 - 1.45 V)/(n kT/q)), and the product of the squarer's ratio r and that leakage is, to first order, independent of the transconductor, mirror and native sizes. What sets both figures is how high the 100 uA point sits above 1.45 V at ff_hot and 70 C while the 0.6 mA point stays below 1.75 V at ss_cold and 0 C with mismatch. The retuned trigger narrows that spread from 96 to 54 mV at 0.6 mA with mismatch. With three regular diodes over a native pull-down of 4/4 um the corners and temperatures move the knee less than with the 4/16 um native, and diodes of 7/6 um keep the mismatch within both limits. That clamp meets every DC row and both margins. What is left is its settling after a fast rail ramp, which `iq` catches, so the trigger node needs a discharge path below the diodes' drop that draws nothing once it has settled, or a feed-forward capacitor that the ramp does not charge.
+
 ### Stress at 0 dBm
 
 `stress` first finds the rail that the clamp holds at 0 dBm. A 1 V/ms sweep of the clamp, biased by bias_ref, gives its DC curve. The drawn core at counts 4, 3 and 2 is then held at the two rails where the clamp carries 20 uA and 1.5 mA, and the rail is taken where the rectifier's current equals the clamp's plus a 1 uA sleeping load. Count 2 gives the highest rail at every corner, and that rail is held for the whole walk. The walk issues the search's 16 words through stage_drive and rail_inv, holds each until every stage's period mean moves less than 3 mV over its last eight RF periods, and judges every terminal pair of the 174 devices of rect_core, the stage outputs and the rail. Each figure below is from `signoff sim signoff/vigor_tap.toml stress --corner C --at temp=T` with the present clamp.
