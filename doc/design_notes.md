@@ -97,7 +97,7 @@ Three more directions were run the same way, each as a scratch netlist in place 
 | A linear path referred to the squarer's own native reference: ten lvt devices of 2/2 um on the squarer's lower diode, so that the linear current is a fixed copy of the transconductor's and its share at 100 uA grows with the native's current. Then five. | 19.2, 38.6 and -25.1 deg on 10 pF (five: 17.2, 37.5 and -25.7), 1.616 to 1.663 V at 0.6 mA and 1.44 uA at 1.45 V at ff_hot and 70 C. The copy is taken from a squarer node, so it lags with the squarer. |
 | A native transconductor on the trigger node, whose threshold tracks the native pull-down's over process and temperature: 2/4 um, 8/1 um and 0.42/20 um. | The leakage at 1.45 V now spans only a factor of 2 to 11 over corners and temperature, but a native at the trigger's 0.07 to 0.17 V is above threshold, so its current barely grows between 1.45 V and the knee. At 0.42/20 um it leaks 0.07 to 0.79 uA and gives 26.6, 36.9 and -11.5 deg. At 2/4 um it gives 62 to 64 deg but leaks 11 to 24 uA. |
 | The trigger retuned for a narrower spread, three regular nfet diodes and one lvt diode of 6/4 um over a native pull-down of 4/4 um, with four linear transconductors of 20/1 um, three squarer outputs and a 2/2 um pfet mirror into the squarer. | 47.9, 45.9 and 48.5 deg on 10 pF, and 72.7 to 89.5 deg on 1 uF with the 1/1 um mirror. With 30 samples, 1.671 to 1.729 V at 0.6 mA, but up to 1.129 uA at 1.45 V at ff_hot and 70 C (0.69 uA nominal, sigma 0.11 uA). The same with a native of 8/8 um and diodes of 8/4 um halves the mismatch (0.54 uA nominal) but reads 1.715 to 1.738 V nominal and 39.1 to 44.4 deg. |
-| The retuned trigger with diodes of 7/6 um (three regular nfet and one lvt) over the 4/4 um native, and otherwise as above. | With 30 samples at every corner and 0 and 70 C, 1.675 to 1.729 V at 0.6 mA and at most 0.899 uA at 1.45 V (ff_hot, 70 C), 48.1, 46.3 and 48.6 deg on 10 pF and 72.7 to 89.5 deg on 1 uF. It needs no pbias, so `clampiv_nobias` reads the same. `iq` fails with 955 nA at tt, of which the clamp draws 373 nA between 15 and 20 us, while the slow sweep reads 20 nA at 1.2 V. The clamp is still settling from the 1 us ramp to 1.2 V. The ramp lifts the trigger node through the 4/4 um pfet capacitor, and below the diodes' drop only the native pull-down, near zero drain voltage, discharges it, so t reads 0.10 V at 18 us and 11 mV at 99 us and the clamp's current 250 nA at 20 us and 16 nA at 99 us. Without that capacitor the 10 pF margin falls to 23 to 28 deg. `porstart` is met, with a release at 0.33 to 0.44 us and a peak of 1.42 to 1.63 V at every corner at 0 and 70 C. |
+| The retuned trigger with diodes of 7/6 um (three regular nfet and one lvt) over the 4/4 um native, and otherwise as above. | With 30 samples at every corner and 0 and 70 C, 1.675 to 1.729 V at 0.6 mA and at most 0.899 uA at 1.45 V (ff_hot, 70 C), 48.1, 46.3 and 48.6 deg on 10 pF and 72.7 to 89.5 deg on 1 uF. It needs no pbias, so `clampiv_nobias` reads the same. `iq` fails with 955 nA at tt, of which the clamp draws 373 nA between 15 and 20 us, while the slow sweep reads 20 nA at 1.2 V. The clamp is still settling from the 1 us ramp to 1.2 V. The ramp lifts the trigger node through the 4/4 um pfet capacitor, and below the diodes' drop only the native pull-down, near zero drain voltage, discharges it, so t reads 0.10 V at 18 us and 11 mV at 99 us and the clamp's current 250 nA at 20 us and 16 nA at 99 us. Without that capacitor the 10 pF margin falls to 23 to 28 deg, and with half of it (2/4 um) `iq` reads 724 nA (142 nA in the clamp) and the margin 40.1 to 43.4 deg. `clampstep` at tt reads 0.08 mV of ripple, and `porstart` is met, with a release at 0.33 to 0.44 us and a peak of 1.42 to 1.63 V at every corner at 0 and 70 C. |
 
 Inside the clamp a capacitance cannot help. The bench breaks the loop at the rail and takes the clamp's own branch current, so a capacitance Ci inside the clamp adds j omega Ci to it and the loop gain tends to Ci/Cs above the crossover. With Ci at least the store, the gain never falls below one and no margin is printed. The loop that the capacitance really closes is the clamp on a larger store, and there the margin does not move, because the lowest phase is reached near 170 kHz at tt (gain about 63) and near 1 MHz at ff_hot (gain about 10), where the squared path gives way to the linear one. Moving that dip below unity gain needs 10 to 60 times the 10 pF store, far beyond 150 x 150 um of MIM.
 
