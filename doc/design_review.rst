@@ -36,7 +36,7 @@ The plan was reviewed before design work began, by reading and recomputing its b
      - A plain diode-stack knee moves by about 0.4 V between ss_cold and ff_hot, more than the 0.3 V window between the leakage and the rating limits, and 0.6 mA through a tap switch lifts out3 over 1.8 V.
      - serious
      - A PTAT pull-down from bias_ref nulls the trigger's temperature coefficient. The clamp leaks at most 1 uA at 1.45 V at ff_hot and holds 1.75 V with 0.6 mA at ss_cold. Switch drops stay within 50 mV at 0.6 mA.
-     - ``clampiv`` at every corner (current at 1.2, 1.35, 1.45, 1.5 and 1.8 V, rows clamp_knee and clamp_leakage, B2), ``stress`` at every enable word that the search issues (B1)
+     - ``clampiv`` at every corner (current at 1.2, 1.35, 1.45, 1.5 and 1.8 V, rows clamp_knee and clamp_leakage, B2), ``stress`` at every word that the search issues and every change between them, with the rail settled where the clamp holds it (B1, C3), and ``clampiv_nobias`` with the bias absent (D2). The knee and leakage rows and stress_0dbm are open (B2).
    * - R6
      - 50 us of 915 MHz RF through the whole chain takes 9 to 53 minutes a corner.
      - serious
@@ -82,8 +82,8 @@ The first cut, with every block in transistors, was then read as a designer read
    * - B2
      - The clamp's knee rises about 1.7 mV/K. ``stress`` at ss, 70 C read 1.883 V, and ``clampiv`` at ff, 0 C leaked 1.66 uA at 1.45 V.
      - serious
-     - Open. A redesign that nulls the drift met every DC figure in mismatch at both temperature ends, but stalls the cold start (doc/design_notes.md).
-     - rows clamp_knee and clamp_leakage at every corner at 0 and 70 C, their 30-sample twins, and stress_0dbm at 0 and 70 C, all on the pending list with their figures
+     - Open. A redesign that nulls the drift met every DC figure in mismatch at both temperature ends, but stalls the cold start. Triggers that need no pbias (D2) then met every DC figure with and without the bias, and the best of them (a squarer beside four linear transconductors) read 1.675 to 1.729 V at 0.6 mA and at most 0.899 uA at 1.45 V in 30 samples with 46.3 deg on 10 pF, but its trigger node settles for about 100 us after power-up, so iq reads 955 nA at tt. The clamp in the design is unchanged (doc/design_notes.md).
+     - rows clamp_knee and clamp_leakage at every corner at 0 and 70 C, their 30-sample twins, clamp_failsafe_leakage and stress_0dbm at 0 and 70 C, all on the pending list with their figures, and clamp_failsafe_knee and porstart_peak, which are met
    * - B3
      - The threshold spreads under mismatch were about twice their budget: POR sigma 20.9 mV at tt and 1.205 V at ff_hot, rail-good sigma 20 mV with samples at 1.294 and 1.456 V.
      - serious
