@@ -34,16 +34,16 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 | device stress at 0 dBm, the search's 16 words and every change between them, rail settled at the clamp, 0 and 70 C | at most 1.8 V | 1.832 V (0 C) | 1.851 V (70 C) | 1.825 V (0 C) | stress | extracted core, schematic blocks | unmet at every corner, see doc/design_notes.md |
 | reference settling after a rail ramp | at most 1.0 us | 0.42 us | 0.85 us | 0.44 us | refstart | schematic | met |
 | clamp phase margin on 10 pF and 1 uF | at least 45 deg | 57.9 / 89.8 deg | 57.2 / 88.8 deg | 56.5 / 90.0 deg | clampstab | schematic | met |
-| whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.542 V | 1.545 V | not run | chain | extracted core, schematic blocks | met at tt and ss_cold |
-| whole chain: steps down from four | at least 1 | 1 | 1 | not run | chain | extracted core, schematic blocks | met at tt and ss_cold |
+| whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.542 V | 1.545 V | 1.541 V | chain | extracted core, schematic blocks | met |
+| whole chain: steps down from four | at least 1 | 1 | 1 | 1 | chain | extracted core, schematic blocks | met |
 | whole chain to its settled count | at least 1.2 V (tt) | 1.542 V, settled at 2 stages after 17.4 us | | | chain_typ | extracted core, schematic blocks | met |
 | search reset: unknown outputs, failures | 0, 0 | 0, 0 | | | rtl | RTL | met |
 | current into 1.2 V at -14 dBm (stretch) | at least 2.6 uA | 8.10 uA | 5.70 uA | 9.13 uA | irail14 | extracted core | met |
 | PCE at typical (stretch) | at least 30% | 37.9% | | | pce | extracted core | met |
-| lowest rail under the search, -12 to 0 dBm | at least 1.2 V | 1.408 V | not run | 1.431 V | model | model | met at tt and ff_hot |
-| settled count above the fewest that holds | at most 1 | 1 | not run | 1 | model | model | met at tt and ff_hot |
-| search self-check failures in cocotb | 0 | 0 | not run | 0 | model | model, RTL | met at tt and ff_hot |
-| model against transistors, into 1.2 V at -10 dBm | at most 10% | 3.3% | not run | 4.0% | model | model, extracted core | met at tt and ff_hot |
+| lowest rail under the search, -12 to 0 dBm | at least 1.2 V | 1.408 V | 1.395 V | 1.431 V | model | model | met |
+| settled count above the fewest that holds | at most 1 | 1 | 1 | 1 | model | model | met |
+| search self-check failures in cocotb | 0 | 0 | 0 | 0 | model | model, RTL | met |
+| model against transistors, into 1.2 V at -10 dBm | at most 10% | 3.3% | 3.7% | 4.0% | model | model, extracted core | met |
 | routed search: worst slack, slow and fast, 5% derate | at least 0 ns | 0.200 ns | | | flow | routed | met |
 | routed search: violations after detailed routing | 0 | 0 | | | flow | routed | met |
 
@@ -61,11 +61,11 @@ The rows that the configuration adds for the plan's budgets and its review:
 | clamp: ripple after current steps | at most 5 mV | 0.11 mV | 0.11 mV | 0.12 mV | clampstep | schematic | met |
 | clamp with pbias at vss: current at 1.45 V, 0 / 70 C | at most 1 uA | 2897 / 4217 uA | 773 / 3792 uA | 3676 / 4643 uA | clampiv_nobias | schematic | unmet |
 | clamp with pbias at vss: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.336 / 1.115 V | 1.437 / 1.184 V | 1.241 / 1.068 V | clampiv_nobias | schematic | met |
-| peak of the rail and every stage output, cold start at -5 dBm on 10 pF, 0 / 70 C | at most 1.8 V | 1.685 / 1.741 V | 1.745 / 1.754 V | 1.644 / 1.726 V | porstart | extracted core, schematic blocks | met |
+| peak of the rail and every stage output, cold start at -5 dBm on 10 pF, 0 / 70 C | at most 1.8 V | 1.651 / 1.699 V | 1.682 / 1.718 V | 1.627 / 1.682 V | porstart | extracted core, schematic blocks | met |
 
 The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. It and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures. With pbias held at vss the trigger's only pull-down is off and the shunt turns fully on, so the clamp is not fail-safe. It still holds the cold start, because pbias is up before the rail reaches the trigger's own drop.
 
-The search issues counts 4, 3 and 2 only and moves one switch at a time along fixed paths, holding each word until the end of a stage that a switch has released has settled (doc/datasheet.md, Stage search). The chain, model and rtl rows above come from runs of that search. The chain runs stepped with a dwell of 80 clocks of 50 ns, so the short `chain` run reaches three stages within its 12 us, and `chain_typ` stops once the search's settled flag rises. The chain at ff_hot and the model at ss_cold have not been run with this search. The model rows come from the `model` testbench, which runs the blocks at each corner, fits the averaged model, compares it with the drawn core at -10 dBm, and runs the search RTL in cocotb around it from -12 to 0 dBm. The flow rows come from `flow`, which routes the search through the stock OpenROAD flow on sky130hd.
+The search issues counts 4, 3 and 2 only and moves one switch at a time along fixed paths, holding each word until the end of a stage that a switch has released has settled (doc/datasheet.md, Stage search). The chain, model and rtl rows above come from runs of that search. The chain runs stepped with a dwell of 80 clocks of 50 ns, so the short `chain` run reaches three stages within its 12 us, and `chain_typ` stops once the search's settled flag rises. The chain at ff_hot, the model at ss_cold and the cold-start peaks come from the sign-off run of `.ci/run` on a fresh clone of this revision's sources (19 minutes on 8 cores), which ran every row with the widened switch drivers. The model rows come from the `model` testbench, which runs the blocks at each corner, fits the averaged model, compares it with the drawn core at -10 dBm, and runs the search RTL in cocotb around it from -12 to 0 dBm. The flow rows come from `flow`, which routes the search through the stock OpenROAD flow on sky130hd.
 
 ## Datasheet
 

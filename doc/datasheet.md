@@ -68,7 +68,7 @@ The match must be set for the extracted core. Its pins carry about 55 fF each, a
 
 ## Electrical characteristics
 
-The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and ff_hot (ff, 70 C, low resistors and capacitors). Each figure names its testbench, which you run with `signoff sim signoff/vigor_tap.toml BENCH --corner CORNER`, and the netlist it comes from: the extracted core (rect_core drawn and extracted, with the other blocks as schematics), the schematic, or the averaged model. Mismatch figures are 30 fixed-seed samples at each corner. Where a row runs at 0 and 70 C, the worse end is given. Min and max are over the three corners, and the mismatch rows over all 90 samples.
+The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and ff_hot (ff, 70 C, low resistors and capacitors). Each figure names its testbench, which you run with `signoff sim signoff/vigor_tap.toml BENCH --corner CORNER`, and the netlist it comes from: the extracted core (rect_core drawn and extracted, with the other blocks as schematics), the schematic, or the averaged model. Mismatch figures are 30 fixed-seed samples at each corner. Where a row runs at 0 and 70 C, the worse end is given. Min and max are over the three corners, and the mismatch rows over all 90 samples. The chain, model, cold-start peak and fail-safe rows were taken from the sign-off run of `.ci/run` on a fresh clone of this revision, which runs the same testbenches.
 
 | parameter | conditions | min | tt | max | unit | testbench | netlist |
 |---|---|---|---|---|---|---|---|
@@ -77,6 +77,7 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | current into 1.25 V | -12 dBm, four stages | 12.5 | 15.1 | 16.3 | uA | irail12 | extracted |
 | current into 1.2 V | -14 dBm, four stages | 5.70 | 8.10 | 9.13 | uA | irail14 | extracted |
 | POR release from 0 V | -5 dBm, 10 pF | 0.33 | 0.34 | 0.44 | us | porstart | extracted |
+| peak of the rail and every stage output | cold start at -5 dBm, 10 pF, 0 and 70 C | 1.627 | 1.699 | 1.718 | V | porstart | extracted |
 | POR rising threshold | | 1.084 | 1.091 | 1.103 | V | thresholds | schematic |
 | POR rising threshold, mismatch | | 1.071 | | 1.131 | V | thresholds | schematic |
 | POR falling threshold | | 1.058 | 1.065 | 1.076 | V | model (sense run) | schematic |
@@ -91,13 +92,15 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | clamp phase margin | 10 pF and 1 uF store | 56.5 | 57.9 | 90.0 | deg | clampstab | schematic |
 | rail with 0.6 mA in the clamp | 0 and 70 C | 1.665 | 1.801 | 1.821 | V | clampiv | schematic |
 | clamp current at 1.45 V | 0 and 70 C | 0.22 | 0.93 | 1.62 | uA | clampiv | schematic |
+| clamp current at 1.45 V, pbias at vss | 0 and 70 C | 773 | 4217 | 4643 | uA | clampiv_nobias | schematic |
+| rail with 0.6 mA in the clamp, pbias at vss | 0 and 70 C | 1.068 | 1.336 | 1.437 | V | clampiv_nobias | schematic |
 | highest device voltage at 0 dBm | 16 words and their changes, settled rail, 0 and 70 C | 1.825 | 1.832 | 1.851 | V | stress | extracted |
 | largest on-switch drop | 3 uA, four stages | 0.5 | 1.3 | 4.1 | mV | drops | extracted switches |
 | largest on-switch drop | 0.6 mA, counts 1 to 4 | 35.8 | 37.0 | 40.9 | mV | drops | extracted switches |
-| lowest rail once rail-good rose | whole chain, cold start at -5 dBm | 1.251 | 1.339 | 1.339 | V | chain | extracted |
-| lowest rail under the search | -12 to 0 dBm, steps and burst phases | 1.232 | 1.361 | 1.361 | V | model | model |
+| lowest rail once rail-good rose | whole chain, cold start at -5 dBm | 1.541 | 1.542 | 1.545 | V | chain | extracted |
+| lowest rail under the search | -12 to 0 dBm, steps and burst phases | 1.395 | 1.408 | 1.431 | V | model | model |
 | settled count above the fewest that holds | -12 to 0 dBm | | 1 | 1 | stages | model | model |
-| model against transistors | current into 1.2 V at -10 dBm | 3.3 | 3.3 | 4.1 | % | model | model and extracted |
+| model against transistors | current into 1.2 V at -10 dBm | 3.3 | 3.3 | 4.0 | % | model | model and extracted |
 | routed search, worst slack | slow and fast libraries, 5% derate | | 0.200 | | ns | flow | routed |
 
 The clamp rows miss the specification's limits at 70 C (knee at most 1.75 V) and at 0 C (leakage at most 1 uA at 1.45 V), and the stress row (at most 1.8 V) misses at every corner, met only at ff_hot and 70 C. At 0 C a stage held between two tapped nodes puts 1.83 to 1.84 V across its coupling capacitors, and at 70 C out3 passes the clamp's high rail for a few nanoseconds when a chain switch closes. The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.860 V at 0.6 mA and up to 3.56 uA at 1.45 V (the sign-off's 30-sample runs). The switch drivers draw 1.99 uA at ff_hot and the logic about 0.86 uA (its Liberty at 100 C), 2.85 uA together against the 2.8 uA that the search was proven with, and the model carries both currents.
