@@ -81,8 +81,9 @@ def test_raw_file_reads_back(tmp_path):
 
 
 def test_cut_raw_file_fails(tmp_path):
+    write_raw(tmp_path / "cut.raw", {"time": [0.0, 1e-9, 2e-9], "v(out4)": [0.0, 1.0, 2.0]}, points=1000)
     with pytest.raises(measure.StressError, match="1000 points declared"):
-        measure.read_raw(CASES / "stress_walk_cut.raw")
+        measure.read_raw(tmp_path / "cut.raw")
     write_raw(tmp_path / "plain.raw", {"v(out4)": [1.0, 2.0]})
     with pytest.raises(measure.StressError, match="no time vector"):
         measure.read_raw(tmp_path / "plain.raw")
