@@ -109,6 +109,18 @@ Inside the clamp a capacitance cannot help. The bench breaks the loop at the rai
 
 How the linear path is referred does not change the bound either. At a fixed 100 uA the share of any weak-inversion linear path is at most its leakage at 1.45 V times exp((V100 - 1.45 V)/(n kT/q)), and the product of the squarer's ratio r and that leakage is, to first order, independent of the transconductor, mirror and native sizes. What sets both figures is how high the 100 uA point sits above 1.45 V at ff_hot and 70 C while the 0.6 mA point stays below 1.75 V at ss_cold and 0 C with mismatch. The retuned trigger narrows that spread from 96 to 54 mV at 0.6 mA with mismatch. With three regular diodes over a native pull-down of 4/4 um the corners and temperatures move the knee less than with the 4/16 um native, and diodes of 7/6 um keep the mismatch within both limits. That clamp meets every DC row and both margins. What is left is its settling after a fast rail ramp, which `iq` catches, so the trigger node needs a discharge path below the diodes' drop that draws nothing once it has settled, or a feed-forward capacitor that the ramp does not charge.
 
+#### Settling of the trigger node
+
+The clamp with the 7/6 um diodes was taken as the base, and three changes aimed at its settling were run. For the current after the ramp, a scratch deck holds the clamp alone on the ramp of `iq` (0 to 1.2 V in 1 us) at tt and averages its current from 15 to 20 us, which reads the same 373 nA as the clamp's share of `iq`. Every other figure is from `signoff sim` of the named bench with the scratch netlist in place of the clamp, at tt, ss_cold and ff_hot, at 0 and 70 C where the row asks for it. None of them was taken.
+
+| attempt | what it gave |
+|---|---|
+| A replica of the trigger, whose node sits at the trigger's own level, and a diode-connected native from the trigger node to it, so that the tie carries current only while the trigger node is off its settled level. The replica has three regular nfet and one lvt diode of 14/2.6 um over a native pull-down of 16/4 um, four times the trigger's current at the same levels. The tie was 20/1, 4/1, 2/2, 1/4 and 0.5/8 um. | After the ramp the clamp draws 66, 67, 70, 78 and 107 nA, against 373 nA without the tie. The tie also loads the trigger node in the loop, so the 10 pF margin reads 27.9 to 30.1 deg with 20/1 um, 37.1 to 38.6 deg with 2/2 um, 42.5 to 44.3 deg with 1/4 um and 45.9 to 47.6 deg with 0.5/8 um. With 0.5/8 um, `iq` reads 688.6 nA at tt (107 nA in the clamp). With 30 samples, with pbias and with pbias at vss, the rail reads 1.676 to 1.741 V at 0.6 mA and at most 0.946 uA at 1.45 V (ff_hot, 70 C), and `clampiv_nobias` reads 1.698 to 1.722 V and at most 0.639 uA. `clampstab` reads 45.9 to 47.6 deg on 10 pF and 73.2 to 89.6 deg on 1 uF at 0 and 70 C, and `porstart` releases at 0.33 to 0.39 us and peaks at 1.53 to 1.63 V. `clampstep` reads 0.08 and 0.09 mV at tt and ff_hot but 18.5 mV at ss_cold. |
+| The replica's level tuned against the trigger's. | Diodes of 7/6 um over a native of 16/4 um put the replica below the trigger, and the knee rises to 1.80 to 1.87 V. Diodes of 28/1.5 um put it above, and the rail leaks 4.8 to 6.6 uA at 1.45 V at 70 C. Diodes of 14/3, 14/2.8 and 14/2.6 um read 1.713 to 1.743, 1.711 to 1.737 and 1.708 to 1.732 V at 0.6 mA. |
+| The feed-forward capacitor moved from the trigger node to the shunt gate (a pfet of 4/4 um and then of 1/1 um from vrail to the gate of the shunt units). | After the ramp the clamp draws 77 and 75 nA, but the 10 pF margin reads 25.9, 23.0 and 28.1 deg, the same as with no capacitor at all. Below the knee every inner node of this clamp is moved by nA-level currents, so none of them is low-impedance there. |
+
+`clampstep` at ss_cold fails without the tie as well. The base clamp reads 17.3 mV there, where only tt had been run before, and with the stronger ties of 1/4 and 2/2 um the figure rises to 26.3 and 34.0 mV. In every case the ripple comes from the 150 pF rail at 10 uA between 80 and 100 us. The rail falls from 1.684 to 1.608 V across that window while the trigger node stays near 0.26 V, so the clamp is still recovering from its start at 1.6 V with every inner node at zero. `clampstab` reads 45.9 deg on 150 pF at ss_cold at 100 uA, so the recovery at 10 uA is not a loop that the 100 uA margin describes. The cause is not yet known. Its settling at 10 uA, on 150 pF, at ss_cold and 0 C is the next item for this clamp, ahead of any further work on its settling after the ramp.
+
 ### Stress at 0 dBm
 
 `stress` first finds the rail that the clamp holds at 0 dBm. A 1 V/ms sweep of the clamp, biased by bias_ref, gives its DC curve. The drawn core at counts 4, 3 and 2 is then held at the two rails where the clamp carries 20 uA and 1.5 mA, and the rail is taken where the rectifier's current equals the clamp's plus a 1 uA sleeping load. Count 2 gives the highest rail at every corner, and that rail is held for the whole walk. The walk issues the search's 16 words through stage_drive and rail_inv, holds each until every stage's period mean moves less than 3 mV over its last eight RF periods, and judges every terminal pair of the 174 devices of rect_core, the stage outputs and the rail. Each figure below is from `signoff sim signoff/vigor_tap.toml stress --corner C --at temp=T` with the present clamp.
