@@ -119,7 +119,7 @@ The clamp with the 7/6 um diodes was taken as the base, and three changes aimed 
 | The replica's level tuned against the trigger's. | Diodes of 7/6 um over a native of 16/4 um put the replica below the trigger, and the knee rises to 1.80 to 1.87 V. Diodes of 28/1.5 um put it above, and the rail leaks 4.8 to 6.6 uA at 1.45 V at 70 C. Diodes of 14/3, 14/2.8 and 14/2.6 um read 1.713 to 1.743, 1.711 to 1.737 and 1.708 to 1.732 V at 0.6 mA. |
 | The feed-forward capacitor moved from the trigger node to the shunt gate (a pfet of 4/4 um and then of 1/1 um from vrail to the gate of the shunt units). | After the ramp the clamp draws 77 and 75 nA, but the 10 pF margin reads 25.9, 23.0 and 28.1 deg, the same as with no capacitor at all. Below the knee every inner node of this clamp is moved by nA-level currents, so none of them is low-impedance there. |
 
-`clampstep` at ss_cold fails without the tie as well. The base clamp reads 17.3 mV there, where only tt had been run before, and with the stronger ties of 1/4 and 2/2 um the figure rises to 26.3 and 34.0 mV. In every case the ripple comes from the 150 pF rail at 10 uA between 80 and 100 us. The rail falls from 1.684 to 1.608 V across that window while the trigger node stays near 0.26 V, so the clamp is still recovering from its start at 1.6 V with every inner node at zero. `clampstab` reads 45.9 deg on 150 pF at ss_cold at 100 uA, so the recovery at 10 uA is not a loop that the 100 uA margin describes. The cause is not yet known. Its settling at 10 uA, on 150 pF, at ss_cold and 0 C is the next item for this clamp, ahead of any further work on its settling after the ramp.
+`clampstep` at ss_cold fails without the tie as well. The base clamp reads 17.3 mV there, where only tt had been run before, and with the stronger ties of 1/4 and 2/2 um the figure rises to 26.3 and 34.0 mV. In every case the ripple comes from the 150 pF rail at 10 uA between 80 and 100 us. The rail falls from 1.684 to 1.608 V across that window while the trigger node stays near 0.26 V, so the clamp is still recovering from its start at 1.6 V with every inner node at zero. `clampstab` reads 45.9 deg on 150 pF at ss_cold at 100 uA, and the rail does not ring. It settles to 1.563 V at 10 uA with the trigger node at 0.264 V, which an operating point of the same bench confirms, while the `clampiv` sweep puts 10 uA at 1.618 V. At ss_cold and 0 C the native pull-down moves the trigger node so slowly that the 1 V/ms sweep lags the clamp's DC curve. A DC sweep of the base clamp reaches 0.6 mA near 1.655 V there, against 1.722 V from the sweep, while at ff_hot and 70 C both give 0.567 uA at 1.45 V. The lag errs towards a higher knee, so the DC rows keep their margin, but `clampstep` sees the slow approach to the lower DC rail. The trigger node therefore needs a time constant well below 20 us at ss_cold and 0 C, from a larger native pull-down with the diodes scaled to match or from less capacitance on that node, before its settling after the ramp is worked on further.
 
 ### Stress at 0 dBm
 
