@@ -118,6 +118,7 @@ The clamp with the 7/6 um diodes was taken as the base, and three changes aimed 
 | A replica of the trigger, whose node sits at the trigger's own level, and a diode-connected native from the trigger node to it, so that the tie carries current only while the trigger node is off its settled level. The replica has three regular nfet and one lvt diode of 14/2.6 um over a native pull-down of 16/4 um, four times the trigger's current at the same levels. The tie was 20/1, 4/1, 2/2, 1/4 and 0.5/8 um. | After the ramp the clamp draws 66, 67, 70, 78 and 107 nA, against 373 nA without the tie. The tie also loads the trigger node in the loop, so the 10 pF margin reads 27.9 to 30.1 deg with 20/1 um, 37.1 to 38.6 deg with 2/2 um, 42.5 to 44.3 deg with 1/4 um and 45.9 to 47.6 deg with 0.5/8 um. With 0.5/8 um, `iq` reads 688.6 nA at tt (107 nA in the clamp). With 30 samples, with pbias and with pbias at vss, the rail reads 1.676 to 1.741 V at 0.6 mA and at most 0.946 uA at 1.45 V (ff_hot, 70 C), and `clampiv_nobias` reads 1.698 to 1.722 V and at most 0.639 uA. `clampstab` reads 45.9 to 47.6 deg on 10 pF and 73.2 to 89.6 deg on 1 uF at 0 and 70 C, and `porstart` releases at 0.33 to 0.39 us and peaks at 1.53 to 1.63 V. `clampstep` reads 0.08 and 0.09 mV at tt and ff_hot but 18.5 mV at ss_cold. |
 | The replica's level tuned against the trigger's. | Diodes of 7/6 um over a native of 16/4 um put the replica below the trigger, and the knee rises to 1.80 to 1.87 V. Diodes of 28/1.5 um put it above, and the rail leaks 4.8 to 6.6 uA at 1.45 V at 70 C. Diodes of 14/3, 14/2.8 and 14/2.6 um read 1.713 to 1.743, 1.711 to 1.737 and 1.708 to 1.732 V at 0.6 mA. |
 | The feed-forward capacitor moved from the trigger node to the shunt gate (a pfet of 4/4 um and then of 1/1 um from vrail to the gate of the shunt units). | After the ramp the clamp draws 77 and 75 nA, but the 10 pF margin reads 25.9, 23.0 and 28.1 deg, the same as with no capacitor at all. Below the knee every inner node of this clamp is moved by nA-level currents, so none of them is low-impedance there. |
+| The trigger's diodes and native pull-down scaled together, with no tie: diodes of 14/6 um over a native of 8/4 um, then 28/6 um over 16/4 um. | `clampstep` at ss_cold reads 11.0 and then 3.4 mV, and the clamp draws 222 and 205 nA after the ramp. The larger diodes load the trigger node, and the 10 pF margin falls to 40.7 to 43.6 and then 35.2 to 38.1 deg. |
 
 `clampstep` at ss_cold fails without the tie as well. The base clamp reads 17.3 mV there, where only tt had been run before, and with the stronger ties of 1/4 and 2/2 um the figure rises to 26.3 and 34.0 mV. In every case the ripple comes from the 150 pF rail at 10 uA between 80 and 100 us. The rail falls from 1.684 to 1.608 V across that window while the trigger node stays near 0.26 V, so the clamp is still recovering from its start at 1.6 V with every inner node at zero. `clampstab` reads 45.9 deg on 150 pF at ss_cold at 100 uA, and the rail does not ring. It settles to 1.563 V at 10 uA with the trigger node at 0.264 V, which an operating point of the same bench confirms, while the `clampiv` sweep puts 10 uA at 1.618 V. At ss_cold and 0 C the native pull-down moves the trigger node so slowly that the 1 V/ms sweep lags the clamp's DC curve. A DC sweep of the base clamp reaches 0.6 mA near 1.655 V there, against 1.722 V from the sweep, while at ff_hot and 70 C both give 0.567 uA at 1.45 V. The lag errs towards a higher knee, so the DC rows keep their margin, but `clampstep` sees the slow approach to the lower DC rail. The trigger node therefore needs a time constant well below 20 us at ss_cold and 0 C, from a larger native pull-down with the diodes scaled to match or from less capacitance on that node, before its settling after the ramp is worked on further.
 
