@@ -111,7 +111,7 @@ How the linear path is referred does not change the bound either. At a fixed 100
 
 #### Settling of the trigger node
 
-The clamp with the 7/6 um diodes was taken as the base, and three changes aimed at its settling were run. For the current after the ramp, a scratch deck holds the clamp alone on the ramp of `iq` (0 to 1.2 V in 1 us) at tt and averages its current from 15 to 20 us, which reads the same 373 nA as the clamp's share of `iq`. Every other figure is from `signoff sim` of the named bench with the scratch netlist in place of the clamp, at tt, ss_cold and ff_hot, at 0 and 70 C where the row asks for it. None of them was taken.
+The clamp with the 7/6 um diodes was taken as the base for the changes below, each aimed at its settling. For the current after the ramp, a scratch deck holds the clamp alone on the ramp of `iq` (0 to 1.2 V in 1 us) at tt and averages its current from 15 to 20 us, which reads the same 373 nA as the clamp's share of `iq`. Every other figure is from `signoff sim` of the named bench with the scratch netlist in place of the clamp, at tt, ss_cold and ff_hot, at 0 and 70 C where the row asks for it. None of them was taken.
 
 | attempt | what it gave |
 |---|---|
