@@ -63,7 +63,7 @@ The rows that the configuration adds for the plan's budgets and its review:
 | clamp with pbias at vss: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.336 / 1.115 V | 1.437 / 1.184 V | 1.241 / 1.068 V | clampiv_nobias | schematic | met |
 | peak of the rail and every stage output, cold start at -5 dBm on 10 pF, 0 / 70 C | at most 1.8 V | 1.651 / 1.699 V | 1.682 / 1.718 V | 1.627 / 1.682 V | porstart | extracted core, schematic blocks | met |
 
-The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. It and the other attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures. With pbias held at vss the trigger's only pull-down is off and the shunt turns fully on, so the clamp is not fail-safe. It still holds the cold start, because pbias is up before the rail reaches the trigger's own drop.
+The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. Later triggers that need no pbias met every DC row in mismatch with and without the bias, the 10 pF margin and iq, but the best of them leaves 18.5 mV of ripple in `clampstep` at ss_cold (limit 5 mV), because its trigger node settles slowly when cold, so the clamp in the design is unchanged. These attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures. With pbias held at vss the trigger's only pull-down is off and the shunt turns fully on, so the clamp is not fail-safe. It still holds the cold start, because pbias is up before the rail reaches the trigger's own drop.
 
 The search issues counts 4, 3 and 2 only and moves one switch at a time along fixed paths, holding each word until the end of a stage that a switch has released has settled (doc/datasheet.md, Stage search). The chain, model and rtl rows above come from runs of that search. The chain runs stepped with a dwell of 80 clocks of 50 ns, so the short `chain` run reaches three stages within its 12 us, and `chain_typ` stops once the search's settled flag rises. The chain at ff_hot, the model at ss_cold and the cold-start peaks come from the sign-off run of `.ci/run` on a fresh clone of this revision's sources (19 minutes on 8 cores), which ran every row with the widened switch drivers. The model rows come from the `model` testbench, which runs the blocks at each corner, fits the averaged model, compares it with the drawn core at -10 dBm, and runs the search RTL in cocotb around it from -12 to 0 dBm. The flow rows come from `flow`, which routes the search through the stock OpenROAD flow on sky130hd.
 
