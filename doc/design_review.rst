@@ -82,7 +82,7 @@ The first cut, with every block in transistors, was then read as a designer read
    * - B2
      - The clamp's knee rises about 1.7 mV/K. ``stress`` at ss, 70 C read 1.883 V, and ``clampiv`` at ff, 0 C leaked 1.66 uA at 1.45 V.
      - serious
-     - Open. A redesign that nulls the drift met every DC figure in mismatch at both temperature ends, but stalls the cold start. Triggers that need no pbias (D2) then met every DC figure with and without the bias, and the best of them (a squarer beside four linear transconductors) read 1.675 to 1.729 V at 0.6 mA and at most 0.899 uA at 1.45 V in 30 samples with 46.3 deg on 10 pF, but its trigger node settles for about 100 us after power-up, so iq reads 955 nA at tt. The clamp in the design is unchanged (doc/design_notes.md).
+     - Open. A redesign that nulls the drift met every DC figure in mismatch at both temperature ends, but stalls the cold start. Triggers that need no pbias (D2) then met every DC figure with and without the bias, and the best of them (a squarer beside four linear transconductors) read 1.675 to 1.729 V at 0.6 mA and at most 0.899 uA at 1.45 V in 30 samples with 46.3 deg on 10 pF, but its trigger node settles for about 100 us after power-up, so iq read 955 nA at tt. A weak link to a copy of the trigger brought iq to 689 nA with every DC row and 45.9 deg kept, but the slow trigger node leaves 18.5 mV of ripple in ``clampstep`` at ss_cold (limit 5 mV). The clamp in the design is unchanged (doc/design_notes.md).
      - rows clamp_knee and clamp_leakage at every corner at 0 and 70 C, their 30-sample twins, clamp_failsafe_leakage and stress_0dbm at 0 and 70 C, all on the pending list with their figures, and clamp_failsafe_knee and porstart_peak, which are met
    * - B3
      - The threshold spreads under mismatch were about twice their budget: POR sigma 20.9 mV at tt and 1.205 V at ff_hot, rail-good sigma 20 mV with samples at 1.294 and 1.456 V.
