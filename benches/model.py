@@ -12,9 +12,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from model import stage_fit  # noqa: E402
+from ngspice_deck import BenchError, environment, measures, run_deck  # noqa: E402
 
 RF_HZ = stage_fit.RF_HZ
 CORE_PIN_V = 0.8
@@ -34,48 +36,6 @@ ENABLES = ["en_c2", "en_c3", "en_c4", "en_g2", "en_g3", "en_g4", "en_s1", "en_s2
 
 CORE_PORTS = "rf_p rf_n vrail 0 out4 gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 rect_core"
 DRIVE_PORTS = "vrail 0 out4 gs1 gs2 gs3 gs4 gcn2 gcn3 gcn4 gcp2 gcp3 gcp4 gg2 gg3 gg4 stage_drive"
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"the sign-off gave no {', '.join(missing)}; run this bench through signoff")
-    return {name: os.environ[name] for name in names}
-
-
-def run_deck(folder, name, body):
-    """Run one deck on one ngspice thread and return its log, failing on any ngspice error."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(body)
-    started = time.monotonic()
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-    text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?mi)^\s*(?:error\b.*|.*failed!?$|.*timestep too small.*)$", text)
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"{name}: ngspice {'reported ' + repr(trouble[0].strip()) if trouble else 'exited with ' + str(done.returncode)}; see {log}")
-    print(f"model: {name} ran in {time.monotonic() - started:.0f} s", flush=True)
-    return text
-
-
-def measures(text, names, where):
-    found = {}
-    for name in names:
-        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not match:
-            raise BenchError(f"{where}: no measure {name}")
-        try:
-            found[name] = float(match[1])
-        except ValueError:
-            raise BenchError(f"{where}: the measure {name} is {match[1]!r}, not a number") from None
-    return found
 
 
 def deck_head(title, env):

@@ -2,9 +2,7 @@
 """Device stress at 0 dBm."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import stress_measure as measure  # noqa: E402
+from ngspice_deck import BenchError, environment, measures, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -90,48 +89,6 @@ CLAMP_BRACKET_A = (20e-6, 1.5e-3)
 CLAMP_LOW_V = 1.2
 CLAMP_HIGH_V = 2.1
 CLAMP_V_PER_S = 1e3
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"the sign-off gave no {', '.join(missing)}; run this bench through signoff")
-    return {name: os.environ[name] for name in names}
-
-
-def run_deck(folder, name, body):
-    """Run one deck on one ngspice thread and return its log, failing on any ngspice error."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(body)
-    started = time.monotonic()
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-    text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?mi)^\s*(?:error\b.*|.*failed!?$|.*timestep too small.*)$", text)
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"{name}: ngspice {'reported ' + repr(trouble[0].strip()) if trouble else 'exited with ' + str(done.returncode)}; see {log}")
-    print(f"stress: {name} ran in {time.monotonic() - started:.0f} s", flush=True)
-    return text
-
-
-def measures(text, names, where):
-    found = {}
-    for name in names:
-        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
-        if not match:
-            raise BenchError(f"{where}: no measure {name}")
-        try:
-            found[name] = float(match[1])
-        except ValueError:
-            raise BenchError(f"{where}: the measure {name} is {match[1]!r}, not a number") from None
-    return found
 
 
 def deck_head(title, env):
