@@ -123,7 +123,7 @@ doc/%_sheet.png: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # each block's shortest testbench at the crossings of the specified ranges, one corner a job
 CROSSINGS := ss_cold_low_rc ff_hot_high_rc ss_hot ff_cold
-CROSSING_BENCHES := pce irail10 drops refstart thresholds clampiv clampstab iq
+CROSSING_BENCHES := pce irail10 drops refstart thresholds slowstart clampiv clampstab iq
 
 crossings: all
 	@rm -rf build/crossings && mkdir -p build/crossings

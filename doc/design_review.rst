@@ -184,7 +184,7 @@ The amended plan was read once more for faults between its parts. These findings
      - The budget table carries the measured currents. With the larger word table the drivers and logic read 2.85 uA at ff_hot (``model`` at ff_hot), over the 2.8 uA that the search was proven with. Holding them to it as a row, and finding the step that sets the ff_hot figure, are open work.
      - open: row search_rail_min with the measured currents in the model
    * - D4
-     - A clamp node of 3 pF settles in 1 us only with about 110 nA, and iq already reads 641 nA of 700 at tt.
+     - A clamp node of 3 pF settles in 1 us only with about 110 nA, and iq reads 670 nA of 700 at tt.
      - serious
      - The clamp's speed is judged by the rail's peak in ``porstart``, and its compensation sits on a node that stays low-impedance below the knee. The 700 nA row stands.
      - rows porstart_peak and iq
@@ -193,3 +193,20 @@ The amended plan was read once more for faults between its parts. These findings
      - serious for CI
      - ``chain_typ`` stops once the search has settled, the drawn blocks' configurations run beside vigor_tap's, and the work is done only when CI is measured under 30 minutes on a fresh clone.
      - the wall time of ``.ci/run`` on a fresh clone
+
+A slow cold start on the 1 uF store, which no testbench had dwelt on, added E1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - On a 100 ms ramp from 0 V, por_n rose at 0.35 to 0.6 V.
+     - serious
+     - ref_ok waits for headroom under the rail. The NOR's pull-downs are lvt.
+     - rows por_slow_start and good_slow_start

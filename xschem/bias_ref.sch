@@ -51,12 +51,31 @@ the 0.42/1 um NMOS unit. The native leaker
 M17 holds lp low against PMOS leakage while
 the loop is off, even at ss_cold, and stays
 far below one PMOS unit at ff_hot.} 3540 -800 0 0 0.2 0.2 {}
-T {NAND and output inverter. start stays
-high until the loop runs and av is up.
-lvt pull-ups, so that start reaches the
-rail at ss_cold on a 1 V rail.} 4080 -800 0 0 0.2 0.2 {}
-N -100 -500 4620 -500 {lab=vrail}
-N -100 400 4620 400 {lab=vss}
+T {NAND. start stays high until the loop
+runs and av is up. lvt pull-ups, so
+that start reaches the rail at ss_cold
+on a 1 V rail.} 4080 -800 0 0 0.2 0.2 {}
+T {Headroom detector. The loop runs from
+about 0.35 V of rail, where nbias sits
+within 50 mV of the rail and the
+comparators cannot resolve. hd rises
+once vd and an lvt drop fit under the
+rail, about 0.86 V at ss_cold and 0.6 V
+at ff_hot. M44 copies the vref branch's
+current from av, because a gate on nbias
+slowed nbias's settling by 0.1 us.} 4860 -800 0 0 0.2 0.2 {}
+T {vd, the pbias pair again at a
+half unit. With M43's gate on vref,
+a rail step coupled into vref and
+slowed the POR's falling edge from
+0.35 to 0.53 us at tt. A native at
+zero gate drive charged ad too
+slowly at ss_cold, and M43 held
+vd up from the rail.} 4560 -800 0 0 0.2 0.2 {}
+T {ref_ok is high only while
+start is low and hd is high.} 5460 -800 0 0 0.2 0.2 {}
+N -100 -500 5720 -500 {lab=vrail}
+N -100 400 5720 400 {lab=vss}
 N 120 -500 120 -430 {lab=vrail}
 N 120 -400 230 -400 {lab=vrail}
 N 230 -400 230 -460 {lab=vrail}
@@ -259,7 +278,28 @@ N 4060 -320 4060 -160 {lab=lp}
 N 4060 -160 4080 -160 {lab=lp}
 N 4120 -370 4120 -190 {lab=start}
 N 4320 -370 4320 -250 {lab=start}
-N 4120 -250 4540 -250 {lab=start}
+N 4120 -250 4480 -250 {lab=start}
+N 4620 -500 4620 -430 {lab=vrail}
+N 4540 -400 4580 -400 {lab=pg}
+N 4620 -400 4730 -400 {lab=vrail}
+N 4730 -400 4730 -460 {lab=vrail}
+N 4730 -460 4620 -460 {lab=vrail}
+N 4620 -370 4620 -300 {lab=ad}
+N 4620 -300 4620 -270 {lab=ad}
+N 4560 -300 4620 -300 {lab=ad}
+N 4560 -300 4560 -240 {lab=ad}
+N 4560 -240 4580 -240 {lab=ad}
+N 4560 -240 4560 -100 {lab=ad}
+N 4560 -100 4580 -100 {lab=ad}
+N 4620 -240 4680 -240 {lab=vss}
+N 4620 -210 4620 -170 {lab=vd}
+N 4620 -170 4620 -130 {lab=vd}
+N 4620 -170 4780 -170 {lab=vd}
+N 4780 -170 4780 -400 {lab=vd}
+N 4620 -70 4620 400 {lab=vss}
+N 4620 -100 4730 -100 {lab=vss}
+N 4730 -100 4730 -40 {lab=vss}
+N 4730 -40 4620 -40 {lab=vss}
 N 4120 -130 4120 -70 {lab=g3}
 N 4120 -10 4120 400 {lab=vss}
 N 4120 -40 4230 -40 {lab=vss}
@@ -267,25 +307,59 @@ N 4230 -40 4230 20 {lab=vss}
 N 4230 20 4120 20 {lab=vss}
 N 4120 -160 4230 -160 {lab=vss}
 N 4230 -160 4230 -40 {lab=vss}
-N 4620 -500 4620 -430 {lab=vrail}
-N 4620 -400 4730 -400 {lab=vrail}
-N 4730 -400 4730 -460 {lab=vrail}
-N 4730 -460 4620 -460 {lab=vrail}
-N 4540 -400 4580 -400 {lab=start}
-N 4540 -400 4540 -100 {lab=start}
-N 4540 -100 4580 -100 {lab=start}
-N 4620 -370 4620 -130 {lab=ref_ok}
-N 4620 -250 4760 -250 {lab=ref_ok}
-N 4620 -70 4620 400 {lab=vss}
-N 4620 -100 4730 -100 {lab=vss}
-N 4730 -100 4730 -40 {lab=vss}
-N 4730 -40 4620 -40 {lab=vss}
+N 4920 -500 4920 -430 {lab=vrail}
+N 4920 -400 5030 -400 {lab=vrail}
+N 5030 -400 5030 -460 {lab=vrail}
+N 5030 -460 4920 -460 {lab=vrail}
+N 4780 -400 4880 -400 {lab=vd}
+N 4840 -100 4880 -100 {lab=av}
+N 4920 -370 4920 -130 {lab=hd}
+N 4920 -250 5140 -250 {lab=hd}
+N 5140 -400 5140 -100 {lab=hd}
+N 5140 -400 5180 -400 {lab=hd}
+N 5140 -100 5180 -100 {lab=hd}
+N 5220 -500 5220 -430 {lab=vrail}
+N 5220 -400 5330 -400 {lab=vrail}
+N 5330 -400 5330 -460 {lab=vrail}
+N 5330 -460 5220 -460 {lab=vrail}
+N 5220 -370 5220 -130 {lab=hdb}
+N 5220 -250 5360 -250 {lab=hdb}
+N 5220 -70 5220 400 {lab=vss}
+N 5220 -100 5330 -100 {lab=vss}
+N 5330 -100 5330 -40 {lab=vss}
+N 5330 -40 5220 -40 {lab=vss}
+N 5520 -500 5520 -430 {lab=vrail}
+N 5520 -400 5630 -400 {lab=vrail}
+N 5630 -300 5630 -460 {lab=vrail}
+N 5630 -460 5520 -460 {lab=vrail}
+N 5520 -300 5630 -300 {lab=vrail}
+N 5520 -370 5520 -330 {lab=rn}
+N 5440 -400 5480 -400 {lab=start}
+N 5440 -300 5480 -300 {lab=hdb}
+N 5520 -270 5520 -130 {lab=ref_ok}
+N 5520 -190 5720 -190 {lab=ref_ok}
+N 5720 -190 5720 -130 {lab=ref_ok}
+N 5720 -190 5860 -190 {lab=ref_ok}
+N 5440 -100 5480 -100 {lab=start}
+N 5640 -100 5680 -100 {lab=hdb}
+N 5520 -70 5520 400 {lab=vss}
+N 5520 -100 5610 -100 {lab=vss}
+N 5610 -100 5610 -40 {lab=vss}
+N 5610 -40 5520 -40 {lab=vss}
+N 5720 -70 5720 400 {lab=vss}
+N 5720 -100 5810 -100 {lab=vss}
+N 5810 -100 5810 -40 {lab=vss}
+N 5810 -40 5720 -40 {lab=vss}
+N 4920 -70 4920 400 {lab=vss}
+N 4920 -100 5030 -100 {lab=vss}
+N 5030 -100 5030 -40 {lab=vss}
+N 5030 -40 4920 -40 {lab=vss}
 C {iopin.sym} -100 -500 0 1 {name=p1 lab=vrail}
 C {iopin.sym} -100 400 0 1 {name=p2 lab=vss}
 C {opin.sym} 800 -40 0 0 {name=p3 lab=vref}
 C {opin.sym} 1160 -170 0 0 {name=p4 lab=nbias}
 C {opin.sym} 1600 0 0 0 {name=p5 lab=pbias}
-C {opin.sym} 4760 -250 0 0 {name=p6 lab=ref_ok}
+C {opin.sym} 5860 -190 0 0 {name=p6 lab=ref_ok}
 C {lab_wire.sym} 200 -320 0 0 {name=l1 lab=pg}
 C {lab_wire.sym} 300 -200 0 0 {name=l2 lab=nb}
 C {lab_wire.sym} 120 -50 3 0 {name=l3 lab=x}
@@ -313,6 +387,18 @@ C {lab_pin.sym} 3540 -40 0 0 {name=l24 lab=nb}
 C {lab_wire.sym} 3620 -40 3 0 {name=l25 lab=d2}
 C {lab_wire.sym} 4120 -100 3 0 {name=l26 lab=g3}
 C {lab_wire.sym} 4460 -250 0 0 {name=l27 lab=start}
+C {lab_pin.sym} 4540 -400 0 0 {name=l37 lab=pg}
+C {lab_pin.sym} 4680 -240 0 1 {name=l38 lab=vss}
+C {lab_wire.sym} 4620 -320 3 0 {name=l39 lab=ad}
+C {lab_wire.sym} 4700 -170 0 0 {name=l40 lab=vd}
+C {lab_pin.sym} 4840 -100 0 0 {name=l29 lab=av}
+C {lab_wire.sym} 5040 -250 0 0 {name=l30 lab=hd}
+C {lab_wire.sym} 5360 -250 0 1 {name=l31 lab=hdb}
+C {lab_pin.sym} 5440 -400 0 0 {name=l32 lab=start}
+C {lab_pin.sym} 5440 -300 0 0 {name=l33 lab=hdb}
+C {lab_pin.sym} 5440 -100 0 0 {name=l34 lab=start}
+C {lab_pin.sym} 5640 -100 0 0 {name=l35 lab=hdb}
+C {lab_wire.sym} 5520 -350 3 0 {name=l36 lab=rn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=M1 W=0.84 L=2 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M2 W=0.84 L=2 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -120 0 0 {name=M3 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -349,5 +435,14 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -400 0 0 {name=M23 W=0.42 L=1 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -400 0 0 {name=M22 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 -160 0 0 {name=M24 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 -40 0 0 {name=M25 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -400 0 0 {name=M26 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 -100 0 0 {name=M27 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 -400 0 0 {name=M49 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 4600 -240 0 0 {name=M50 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 -100 0 0 {name=M51 W=1 L=8 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -400 0 0 {name=M43 W=0.42 L=3 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -100 0 0 {name=M44 W=0.84 L=1.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 -400 0 0 {name=M45 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 -100 0 0 {name=M46 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 -400 0 0 {name=M26 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 -300 0 0 {name=M47 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 -100 0 0 {name=M27 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 -100 0 0 {name=M48 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -25,7 +25,9 @@ at ss_cold} 1080 -560 0 0 0.2 0.2 {}
 T {NOR. out is high only while o2 is low
 and en is high. lvt pull-ups, because two
 regular pfets in series barely conduct
-at 1.1 V, ss_cold.} 1400 -560 0 0 0.2 0.2 {}
+at 1.1 V, ss_cold. lvt pull-downs, so that
+they hold out low against the pull-ups'
+leakage on a 0.45 V rail at ff_hot.} 1400 -560 0 0 0.2 0.2 {}
 T {Natives, so that the 0.28 V common mode
 leaves the tail its headroom. Two fingers
 of 2.1/7.6 um a side, 32 um2 for about
@@ -201,7 +203,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 -200 0 0 {name=M17 W=0.42 L=0.5 nf=1 mul
 C {sky130_fd_pr/nfet_01v8.sym} 1180 300 0 0 {name=M18 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -200 0 0 {name=M19 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -80 0 0 {name=M20 W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 300 0 0 {name=M21 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 300 0 0 {name=M22 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 300 0 0 {name=M21 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 300 0 0 {name=M22 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 260 160 0 0 {name=M1 W=4.2 L=7.6 nf=2 mult=1 ad=0.609 as=1.218 pd=4.78 ps=9.56 nrd=0.069 nrs=0.069 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 600 160 0 0 {name=M2 W=4.2 L=7.6 nf=2 mult=1 ad=0.609 as=1.218 pd=4.78 ps=9.56 nrd=0.069 nrs=0.069 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}

@@ -25,22 +25,22 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 |---|---|---|---|---|---|---|---|
 | PCE, -5 dBm into 20 kohm, four stages, extracted core | at least 20% | 37.9% | 33.2% | 41.9% | pce | extracted core | met |
 | current into 1.2 V at -10 dBm | at least 2.6 uA | 24.7 uA | 22.0 uA | 26.1 uA | irail10 | extracted core | met |
-| POR release from 0 V on 10 pF at -5 dBm | at most 2 us | 0.34 us | 0.44 us | 0.33 us | porstart | extracted core, schematic blocks | met |
+| POR release from 0 V on 10 pF at -5 dBm | at most 2 us | 0.34 us | 0.43 us | 0.34 us | porstart | extracted core, schematic blocks | met |
 | POR rising threshold | 1.0 to 1.2 V | 1.091 V | 1.084 V | 1.103 V | thresholds | schematic | met |
-| POR rising threshold, 30 samples | 1.0 to 1.2 V | 1.080 to 1.114 V | 1.071 to 1.109 V | 1.093 to 1.131 V | thresholds | schematic | met |
+| POR rising threshold, 30 samples | 1.0 to 1.2 V | 1.068 to 1.116 V | 1.058 to 1.114 V | 1.080 to 1.126 V | thresholds | schematic | met |
 | rail-good falling threshold | 1.30 to 1.45 V | 1.375 V | 1.363 V | 1.397 V | thresholds | schematic | met |
-| rail-good falling threshold, 30 samples | 1.30 to 1.45 V | 1.348 to 1.406 V | 1.334 to 1.400 V | 1.370 to 1.422 V | thresholds | schematic | met |
-| quiescent current at 1.2 V | at most 700 nA (tt) | 641 nA | | | iq | schematic | met |
+| rail-good falling threshold, 30 samples | 1.30 to 1.45 V | 1.348 to 1.403 V | 1.330 to 1.394 V | 1.377 to 1.432 V | thresholds | schematic | met |
+| quiescent current at 1.2 V | at most 700 nA (tt) | 670 nA | | | iq | schematic | met |
 | device stress at 0 dBm, the search's 16 words and every change between them, rail settled at the clamp, 0 and 70 C | at most 1.8 V | 1.832 V (0 C) | 1.851 V (70 C) | 1.825 V (0 C) | stress | extracted core, schematic blocks | unmet at every corner, see doc/design_notes.md |
-| reference settling after a rail ramp | at most 1.0 us | 0.42 us | 0.85 us | 0.44 us | refstart | schematic | met |
+| reference settling after a rail ramp | at most 1.0 us | 0.46 us | 0.88 us | 0.31 us | refstart | schematic | met |
 | clamp phase margin on 10 pF and 1 uF | at least 45 deg | 57.9 / 89.8 deg | 57.2 / 88.8 deg | 56.5 / 90.0 deg | clampstab | schematic | met |
-| whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.542 V | 1.545 V | 1.541 V | chain | extracted core, schematic blocks | met |
+| whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.543 V | 1.546 V | 1.542 V | chain | extracted core, schematic blocks | met |
 | whole chain: steps down from four | at least 1 | 1 | 1 | 1 | chain | extracted core, schematic blocks | met |
 | whole chain to its settled count | at least 1.2 V (tt) | 1.542 V, settled at 2 stages after 17.4 us | | | chain_typ | extracted core, schematic blocks | met |
 | search reset: unknown outputs, failures | 0, 0 | 0, 0 | | | rtl | RTL | met |
 | current into 1.2 V at -14 dBm (stretch) | at least 2.6 uA | 8.10 uA | 5.70 uA | 9.13 uA | irail14 | extracted core | met |
 | PCE at typical (stretch) | at least 30% | 37.9% | | | pce | extracted core | met |
-| lowest rail under the search, -12 to 0 dBm | at least 1.2 V | 1.408 V | 1.395 V | 1.431 V | model | model | met |
+| lowest rail under the search, -12 to 0 dBm | at least 1.2 V | 1.408 V | 1.395 V | 1.432 V | model | model | met |
 | settled count above the fewest that holds | at most 1 | 1 | 1 | 1 | model | model | met |
 | search self-check failures in cocotb | 0 | 0 | 0 | 0 | model | model, RTL | met |
 | model against transistors, into 1.2 V at -10 dBm | at most 10% | 3.3% | 3.7% | 4.0% | model | model, extracted core | met |
@@ -54,10 +54,13 @@ The rows that the configuration adds for the plan's budgets and its review:
 | largest on-switch drop at 3 uA | at most 10 mV | 1.3 mV | 4.1 mV | 0.5 mV | drops | extracted switches | met |
 | largest on-switch drop at 0.6 mA | at most 50 mV | 37.0 mV | 40.9 mV | 35.8 mV | drops | extracted switches | met |
 | current into 1.25 V at -12 dBm | at least 3.2 uA | 15.1 uA | 12.5 uA | 16.3 uA | irail12 | extracted core | met |
+| POR rising on a 100 ms rail ramp from 0 V, RF off: rail at por_n's first rise above 0.45 V | 1.0 to 1.2 V | 1.089 V | 1.082 V | 1.103 V | slowstart | schematic | met |
+| the same, 30 samples | 1.0 to 1.2 V | 1.066 to 1.114 V | 1.054 to 1.111 V | 1.080 to 1.125 V | slowstart | schematic | met |
+| rail-good high while the rail is between 0.45 and 1.3 V on that ramp, nominal and 30 samples | 0 ms | 0 ms | 0 ms | 0 ms | slowstart | schematic | met |
 | clamp: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.683 / 1.801 V | 1.704 / 1.821 V | 1.665 / 1.786 V | clampiv | schematic | unmet at 70 C |
 | clamp: current at 1.45 V, 0 / 70 C | at most 1 uA | 0.93 / 0.39 uA | 0.49 / 0.22 uA | 1.62 / 0.67 uA | clampiv | schematic | unmet at ff_hot, 0 C |
-| clamp: rail at 0.6 mA, 30 samples at 0 and 70 C | at most 1.75 V | up to 1.841 V | up to 1.860 V | up to 1.828 V | clampiv | schematic | unmet, 30 of 60 samples out at each corner |
-| clamp: current at 1.45 V, 30 samples at 0 and 70 C | at most 1 uA | up to 2.04 uA | up to 1.08 uA | up to 3.56 uA | clampiv | schematic | unmet |
+| clamp: rail at 0.6 mA, 30 samples at 0 and 70 C | at most 1.75 V | up to 1.848 V | up to 1.867 V | up to 1.836 V | clampiv | schematic | unmet, 30, 30 and 29 of 60 samples out, all at 70 C |
+| clamp: current at 1.45 V, 30 samples at 0 and 70 C | at most 1 uA | up to 3.66 uA | up to 1.91 uA | up to 6.29 uA | clampiv | schematic | unmet |
 | clamp: ripple after current steps | at most 5 mV | 0.11 mV | 0.11 mV | 0.12 mV | clampstep | schematic | met |
 | clamp with pbias at vss: current at 1.45 V, 0 / 70 C | at most 1 uA | 2897 / 4217 uA | 773 / 3792 uA | 3676 / 4643 uA | clampiv_nobias | schematic | unmet |
 | clamp with pbias at vss: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.336 / 1.115 V | 1.437 / 1.184 V | 1.241 / 1.068 V | clampiv_nobias | schematic | met |

@@ -24,7 +24,7 @@ A four-stage cross-connected bridge rectifier charges the rail through a stage-s
 | rect_stage | xschem/rect_stage.sch | one cross-connected bridge stage: nfet_01v8_lvt in its own deep n-well, pfet_01v8, cap_mim_m3_1 coupling and storage capacitors |
 | stage_select | xschem/stage_select.sch | tap switches S1 to S4, transmission-gate chain switches C2 to C4 and ground switches G2 to G4 |
 | stage_drive | xschem/stage_drive.sch | gate drivers of the switches, vhigh (the higher of the rail and out4) and the no-supply detector |
-| bias_ref | xschem/bias_ref.sch | self-biased MOS-only reference with start-up and ref_ok |
+| bias_ref | xschem/bias_ref.sch | self-biased MOS-only reference with start-up, and ref_ok, which holds the comparators off until they have headroom |
 | rail_sense | xschem/rail_sense.sch | rail dividers of like lvt diodes: rail/4 for the POR, rail/5 for rail-good |
 | comparator | xschem/comparator.sch | continuous-time comparator with hysteresis and an enable, used for POR and rail-good |
 | clamp | xschem/clamp.sch | diode-stack trigger with a PTAT pull-down, driving a shunt |
@@ -76,19 +76,22 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | current into 1.2 V | -10 dBm, four stages | 22.0 | 24.7 | 26.1 | uA | irail10 | extracted |
 | current into 1.25 V | -12 dBm, four stages | 12.5 | 15.1 | 16.3 | uA | irail12 | extracted |
 | current into 1.2 V | -14 dBm, four stages | 5.70 | 8.10 | 9.13 | uA | irail14 | extracted |
-| POR release from 0 V | -5 dBm, 10 pF | 0.33 | 0.34 | 0.44 | us | porstart | extracted |
+| POR release from 0 V | -5 dBm, 10 pF | 0.34 | 0.34 | 0.43 | us | porstart | extracted |
 | peak of the rail and every stage output | cold start at -5 dBm, 10 pF, 0 and 70 C | 1.627 | 1.699 | 1.718 | V | porstart | extracted |
 | POR rising threshold | | 1.084 | 1.091 | 1.103 | V | thresholds | schematic |
-| POR rising threshold, mismatch | | 1.071 | | 1.131 | V | thresholds | schematic |
+| POR rising threshold, mismatch | | 1.058 | | 1.126 | V | thresholds | schematic |
+| POR rising threshold, slow start | 100 ms ramp from 0 V, RF off, once the rail has passed 0.45 V | 1.082 | 1.089 | 1.103 | V | slowstart | schematic |
+| POR rising threshold, slow start, mismatch | as above | 1.054 | | 1.125 | V | slowstart | schematic |
+| rail-good high below 1.3 V, slow start | as above, nominal and mismatch | 0 | 0 | 0 | ms | slowstart | schematic |
 | POR falling threshold | | 1.058 | 1.065 | 1.076 | V | model (sense run) | schematic |
 | rail-good falling threshold | | 1.363 | 1.375 | 1.397 | V | thresholds | schematic |
-| rail-good falling threshold, mismatch | | 1.334 | | 1.422 | V | thresholds | schematic |
+| rail-good falling threshold, mismatch | | 1.330 | | 1.432 | V | thresholds | schematic |
 | rail-good rising threshold | | 1.394 | 1.408 | 1.431 | V | model (sense run) | schematic |
 | comparator delay, 0.1 V overdrive | POR, both edges | 0.24 | 0.35 | 0.58 | us | model (delay run) | schematic |
-| quiescent current | 1.2 V, reference, divider, comparators, clamp | | 641 | | nA | iq | schematic |
+| quiescent current | 1.2 V, reference, divider, comparators, clamp | | 670 | | nA | iq | schematic |
 | switch driver current | 1.2 V, four-stage word | 0.0002 | 0.026 | 1.99 | uA | model (leakage run) | schematic |
 | search logic leakage | Liberty of the nearest corner, 252 cells | not run | 0.0005 | 0.86 | uA | model (Yosys and Liberty) | synthesised |
-| reference settling after a rail ramp | fast and slow ramp | 0.42 | 0.42 | 0.85 | us | refstart | schematic |
+| reference settling after a rail ramp | fast and slow ramp | 0.31 | 0.46 | 0.88 | us | refstart | schematic |
 | clamp phase margin | 10 pF and 1 uF store | 56.5 | 57.9 | 90.0 | deg | clampstab | schematic |
 | rail with 0.6 mA in the clamp | 0 and 70 C | 1.665 | 1.801 | 1.821 | V | clampiv | schematic |
 | clamp current at 1.45 V | 0 and 70 C | 0.22 | 0.93 | 1.62 | uA | clampiv | schematic |
@@ -97,13 +100,15 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | highest device voltage at 0 dBm | 16 words and their changes, settled rail, 0 and 70 C | 1.825 | 1.832 | 1.851 | V | stress | extracted |
 | largest on-switch drop | 3 uA, four stages | 0.5 | 1.3 | 4.1 | mV | drops | extracted switches |
 | largest on-switch drop | 0.6 mA, counts 1 to 4 | 35.8 | 37.0 | 40.9 | mV | drops | extracted switches |
-| lowest rail once rail-good rose | whole chain, cold start at -5 dBm | 1.541 | 1.542 | 1.545 | V | chain | extracted |
-| lowest rail under the search | -12 to 0 dBm, steps and burst phases | 1.395 | 1.408 | 1.431 | V | model | model |
+| lowest rail once rail-good rose | whole chain, cold start at -5 dBm | 1.542 | 1.543 | 1.546 | V | chain | extracted |
+| lowest rail under the search | -12 to 0 dBm, steps and burst phases | 1.395 | 1.408 | 1.432 | V | model | model |
 | settled count above the fewest that holds | -12 to 0 dBm | | 1 | 1 | stages | model | model |
 | model against transistors | current into 1.2 V at -10 dBm | 3.3 | 3.3 | 4.0 | % | model | model and extracted |
 | routed search, worst slack | slow and fast libraries, 5% derate | | 0.200 | | ns | flow | routed |
 
-The clamp rows miss the specification's limits at 70 C (knee at most 1.75 V) and at 0 C (leakage at most 1 uA at 1.45 V), and the stress row (at most 1.8 V) misses at every corner, met only at ff_hot and 70 C. At 0 C a stage held between two tapped nodes puts 1.83 to 1.84 V across its coupling capacitors, and at 70 C out3 passes the clamp's high rail for a few nanoseconds when a chain switch closes. The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.860 V at 0.6 mA and up to 3.56 uA at 1.45 V (the sign-off's 30-sample runs). The switch drivers draw 1.99 uA at ff_hot and the logic about 0.86 uA (its Liberty at 100 C), 2.85 uA together against the 2.8 uA that the search was proven with, and the model carries both currents.
+The clamp rows miss the specification's limits at 70 C (knee at most 1.75 V) and at 0 C (leakage at most 1 uA at 1.45 V), and the stress row (at most 1.8 V) misses at every corner, met only at ff_hot and 70 C. At 0 C a stage held between two tapped nodes puts 1.83 to 1.84 V across its coupling capacitors, and at 70 C out3 passes the clamp's high rail for a few nanoseconds when a chain switch closes. The clamp's knee rises about 1.7 mV/K, and the designs that null the drift stall the cold start (doc/design_notes.md). These rows stay on `signoff/pending` with their figures. In mismatch the clamp reads up to 1.867 V at 0.6 mA and up to 6.29 uA at 1.45 V (the sign-off's 30-sample runs). The switch drivers draw 1.99 uA at ff_hot and the logic about 0.86 uA (its Liberty at 100 C), 2.85 uA together against the 2.8 uA that the search was proven with, and the model carries both currents.
+
+On a slow cold start, as the store charges at low input power, the reference runs from about 0.35 V of rail, well before the comparators can resolve their inputs. ref_ok therefore stays low until the rail has room for a copy of the pbias pair and an lvt threshold above it, about 0.86 V at ss_cold and 0.60 V at ff_hot (a copy of slowstart that also measures ref_ok, outside the sign-off), and por_n and rail_good stay low below their thresholds. The slowstart rows hold this on a 100 ms ramp from 0 V with RF off.
 
 The extracted core against its schematic, both at the same match, by `signoff sim ... --schematic` for the schematic: PCE 37.9 / 33.2 / 41.9% extracted against 35.4 / 28.4 / 40.6% (tt / ss_cold / ff_hot). `drops` on the switches as extracted against their schematic: 37.0 / 40.9 / 35.8 mV against 41.5 / 45.2 / 41.2 mV at 0.6 mA. The blocks' shortest testbenches were also run at the crossings of the specified ranges (ss at 0 C with low passives, ff at 70 C on a 1.2 V rail with high passives, ss at 70 C and ff at 0 C), and doc/crossings.md holds each figure. Every block works there, and the two misses are the clamp's.
 
@@ -191,4 +196,4 @@ The stage search is placed and routed by the stock OpenROAD flow on sky130hd (`m
 | `make flow`, `make flow_png` | the routed search and its picture |
 | `make layout_png`, `make sheet_png` | the pictures of the drawn core and of two sheets |
 
-The plots in this document were drawn by `make datasheet` with `DATASHEET_VALUES=build/sim/thresholds_mc/spec/values.csv` and `DATASHEET_SEARCH=build/sim/model_tt/spec/model/tt/search/search_results.json`, from the `signoff sim` runs named above, and chain_typ.png by `make plots` from the last `chain_typ` run.
+sweeps.png was drawn by `make datasheet` from `make sweeps`. thresholds.png and search_model.png were drawn again by the same script's plot_thresholds and plot_search, from the values of `signoff sim signoff/vigor_tap.toml thresholds --corner C --samples 30` at each corner, joined into one values.csv, and from the search results of `signoff sim signoff/vigor_tap.toml model --corner tt`. chain_typ.png was drawn by `make plots` from the last `chain_typ` run.
