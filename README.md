@@ -24,7 +24,7 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 | row | limit | tt | ss_cold | ff_hot | bench | netlist | status |
 |---|---|---|---|---|---|---|---|
 | PCE, -5 dBm into 20 kohm, four stages, extracted core | at least 20% | 37.9% | 33.2% | 41.9% | pce | extracted core | met |
-| current into 1.2 V at -10 dBm | at least 2.6 uA | 24.7 uA | 22.0 uA | 26.1 uA | irail10 | extracted core | met |
+| current into 1.2 V at -10 dBm, core and drivers alone; the load gets this less the quiescent current | at least 2.6 uA | 24.7 uA | 22.0 uA | 26.1 uA | irail10 | extracted core | met |
 | POR release from 0 V on 10 pF at -5 dBm | at most 2 us | 0.34 us | 0.43 us | 0.34 us | porstart | extracted core, schematic blocks | met |
 | POR rising threshold | 1.0 to 1.2 V | 1.091 V | 1.084 V | 1.103 V | thresholds | schematic | met |
 | POR rising threshold, 30 samples | 1.0 to 1.2 V | 1.068 to 1.116 V | 1.058 to 1.114 V | 1.080 to 1.126 V | thresholds | schematic | met |
@@ -38,7 +38,7 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 | whole chain: steps down from four | at least 1 | 1 | 1 | 1 | chain | extracted core, schematic blocks | met |
 | whole chain to its settled count | at least 1.2 V (tt) | 1.542 V, settled at 2 stages after 17.4 us | | | chain_typ | extracted core, schematic blocks | met |
 | search reset: unknown outputs, failures | 0, 0 | 0, 0 | | | rtl | RTL | met |
-| current into 1.2 V at -14 dBm (stretch) | at least 2.6 uA | 8.10 uA | 5.70 uA | 9.13 uA | irail14 | extracted core | met |
+| current into 1.2 V at -14 dBm (stretch), core and drivers alone; the load gets this less the quiescent current | at least 2.6 uA | 8.10 uA | 5.70 uA | 9.13 uA | irail14 | extracted core | met |
 | PCE at typical (stretch) | at least 30% | 37.9% | | | pce | extracted core | met |
 | lowest rail under the search, -12 to 0 dBm | at least 1.2 V | 1.408 V | 1.395 V | 1.432 V | model | model | met |
 | settled count above the fewest that holds | at most 1 | 1 | 1 | 1 | model | model | met |
@@ -53,7 +53,7 @@ The rows that the configuration adds for the plan's budgets and its review:
 |---|---|---|---|---|---|---|---|
 | largest on-switch drop at 3 uA | at most 10 mV | 1.3 mV | 4.1 mV | 0.5 mV | drops | extracted switches | met |
 | largest on-switch drop at 0.6 mA | at most 50 mV | 37.0 mV | 40.9 mV | 35.8 mV | drops | extracted switches | met |
-| current into 1.25 V at -12 dBm | at least 3.2 uA | 15.1 uA | 12.5 uA | 16.3 uA | irail12 | extracted core | met |
+| current into 1.25 V at -12 dBm, core and drivers alone; the load gets this less the quiescent current | at least 3.2 uA | 15.1 uA | 12.5 uA | 16.3 uA | irail12 | extracted core | met |
 | POR rising on a 100 ms rail ramp from 0 V, RF off: rail at por_n's first rise above 0.45 V | 1.0 to 1.2 V | 1.089 V | 1.082 V | 1.103 V | slowstart | schematic | met |
 | the same, 30 samples | 1.0 to 1.2 V | 1.066 to 1.114 V | 1.054 to 1.111 V | 1.080 to 1.125 V | slowstart | schematic | met |
 | rail-good high while the rail is between 0.45 and 1.3 V on that ramp, nominal and 30 samples | 0 ms | 0 ms | 0 ms | 0 ms | slowstart | schematic | met |

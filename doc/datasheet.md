@@ -73,9 +73,9 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | parameter | conditions | min | tt | max | unit | testbench | netlist |
 |---|---|---|---|---|---|---|---|
 | PCE at the RF pins | -5 dBm into 20 kohm, four stages | 33.2 | 37.9 | 41.9 | % | pce | extracted |
-| current into 1.2 V | -10 dBm, four stages | 22.0 | 24.7 | 26.1 | uA | irail10 | extracted |
-| current into 1.25 V | -12 dBm, four stages | 12.5 | 15.1 | 16.3 | uA | irail12 | extracted |
-| current into 1.2 V | -14 dBm, four stages | 5.70 | 8.10 | 9.13 | uA | irail14 | extracted |
+| current into 1.2 V | -10 dBm, four stages, core and drivers alone; the load gets this less the quiescent current | 22.0 | 24.7 | 26.1 | uA | irail10 | extracted |
+| current into 1.25 V | -12 dBm, four stages, core and drivers alone; the load gets this less the quiescent current | 12.5 | 15.1 | 16.3 | uA | irail12 | extracted |
+| current into 1.2 V | -14 dBm, four stages, core and drivers alone; the load gets this less the quiescent current | 5.70 | 8.10 | 9.13 | uA | irail14 | extracted |
 | POR release from 0 V | -5 dBm, 10 pF | 0.34 | 0.34 | 0.43 | us | porstart | extracted |
 | peak of the rail and every stage output | cold start at -5 dBm, 10 pF, 0 and 70 C | 1.627 | 1.699 | 1.718 | V | porstart | extracted |
 | POR rising threshold | | 1.084 | 1.091 | 1.103 | V | thresholds | schematic |
