@@ -26,7 +26,7 @@ cw_good rail_good 0 5f
 
 .control
 save v(vrail) v(por_n) v(rail_good)
-tran 10u 100m 0 10u
+tran 50u 100m 0 50u
 rusage trantime tranpoints traniter
 
 * an output counts as high above half the rail, and only once the rail has passed 0.45 V

@@ -36,7 +36,7 @@ Each figure below comes from one run of `signoff sim signoff/vigor_tap.toml BENC
 | clamp phase margin on 10 pF and 1 uF | at least 45 deg | 57.9 / 89.8 deg | 57.2 / 88.8 deg | 56.5 / 90.0 deg | clampstab | schematic | met |
 | whole chain: lowest rail once rail-good rose | at least 1.2 V | 1.543 V | 1.546 V | 1.542 V | chain | extracted core, schematic blocks | met |
 | whole chain: steps down from four | at least 1 | 1 | 1 | 1 | chain | extracted core, schematic blocks | met |
-| whole chain to its settled count | at least 1.2 V (tt) | 1.542 V, settled at 2 stages after 17.4 us | | | chain_typ | extracted core, schematic blocks | met |
+| whole chain to its settled count | at least 1.2 V (tt) | 1.543 V, settled at 2 stages after 17.4 us | | | chain_typ | extracted core, schematic blocks | met |
 | search reset: unknown outputs, failures | 0, 0 | 0, 0 | | | rtl | RTL | met |
 | current into 1.2 V at -14 dBm (stretch), core and drivers alone; the load gets this less the quiescent current | at least 2.6 uA | 8.10 uA | 5.70 uA | 9.13 uA | irail14 | extracted core | met |
 | PCE at typical (stretch) | at least 30% | 37.9% | | | pce | extracted core | met |
@@ -54,7 +54,7 @@ The rows that the configuration adds for the plan's budgets and its review:
 | largest on-switch drop at 3 uA | at most 10 mV | 1.3 mV | 4.1 mV | 0.5 mV | drops | extracted switches | met |
 | largest on-switch drop at 0.6 mA | at most 50 mV | 37.0 mV | 40.9 mV | 35.8 mV | drops | extracted switches | met |
 | current into 1.25 V at -12 dBm, core and drivers alone; the load gets this less the quiescent current | at least 3.2 uA | 15.1 uA | 12.5 uA | 16.3 uA | irail12 | extracted core | met |
-| POR rising on a 100 ms rail ramp from 0 V, RF off: rail at por_n's first rise above 0.45 V | 1.0 to 1.2 V | 1.089 V | 1.082 V | 1.103 V | slowstart | schematic | met |
+| POR rising on a 100 ms rail ramp from 0 V, RF off: rail at por_n's first rise above 0.45 V | 1.0 to 1.2 V | 1.089 V | 1.081 V | 1.103 V | slowstart | schematic | met |
 | the same, 30 samples | 1.0 to 1.2 V | 1.066 to 1.114 V | 1.054 to 1.111 V | 1.080 to 1.125 V | slowstart | schematic | met |
 | rail-good high while the rail is between 0.45 and 1.3 V on that ramp, nominal and 30 samples | 0 ms | 0 ms | 0 ms | 0 ms | slowstart | schematic | met |
 | clamp: rail at 0.6 mA, 0 / 70 C | at most 1.75 V | 1.683 / 1.801 V | 1.704 / 1.821 V | 1.665 / 1.786 V | clampiv | schematic | unmet at 70 C |
@@ -68,7 +68,7 @@ The rows that the configuration adds for the plan's budgets and its review:
 
 The clamp's mismatch figures come from the sign-off run of `make test` (`signoff run signoff/vigor_tap.toml`), which draws its samples from the drawn sheets' netlists. The clamp's knee rises about 1.7 mV/K, so it holds the rail too high at 70 C and leaks too much at 0 C, and `stress` at 70 C reads the rail that the clamp holds. A redesign that nulls the drift met every DC figure and stalled the cold start. Later triggers that need no pbias met every DC row in mismatch with and without the bias, the 10 pF margin and iq, but the best of them leaves 18.5 mV of ripple in `clampstep` at ss_cold (limit 5 mV), because its trigger node settles slowly when cold, so the clamp in the design is unchanged. These attempts are in `doc/design_notes.md`, and all these rows are on the pending list with their figures. With pbias held at vss the trigger's only pull-down is off and the shunt turns fully on, so the clamp is not fail-safe. It still holds the cold start, because pbias is up before the rail reaches the trigger's own drop.
 
-The search issues counts 4, 3 and 2 only and moves one switch at a time along fixed paths, holding each word until the end of a stage that a switch has released has settled (doc/datasheet.md, Stage search). The chain, model and rtl rows above come from runs of that search. The chain runs stepped with a dwell of 80 clocks of 50 ns, so the short `chain` run reaches three stages within its 12 us, and `chain_typ` stops once the search's settled flag rises. The chain at ff_hot, the model at ss_cold and the cold-start peaks come from the sign-off run of `.ci/run` on a fresh clone of this revision's sources (19 minutes on 8 cores), which ran every row with the widened switch drivers. The model rows come from the `model` testbench, which runs the blocks at each corner, fits the averaged model, compares it with the drawn core at -10 dBm, and runs the search RTL in cocotb around it from -12 to 0 dBm. The flow rows come from `flow`, which routes the search through the stock OpenROAD flow on sky130hd.
+The search issues counts 4, 3 and 2 only and moves one switch at a time along fixed paths, holding each word until the end of a stage that a switch has released has settled (doc/datasheet.md, Stage search). The chain, model and rtl rows above come from runs of that search. The chain runs stepped with a dwell of 80 clocks of 50 ns, so the short `chain` run reaches three stages within its 12 us, and `chain_typ` stops once the search's settled flag rises. The sign-off run of `.ci/run` on a fresh clone printed the same chain, chain_typ, model, cold-start and clamp figures as the `signoff sim` runs. The model rows come from the `model` testbench, which runs the blocks at each corner, fits the averaged model, compares it with the drawn core at -10 dBm, and runs the search RTL in cocotb around it from -12 to 0 dBm. The flow rows come from `flow`, which routes the search through the stock OpenROAD flow on sky130hd.
 
 ## Datasheet
 

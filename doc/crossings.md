@@ -24,7 +24,7 @@ with the bench and corner of its row and column. `pce`, `irail10` and `drops` si
 | refstart | reference settling after the ramp | at most 1.0 us | 0.868 us | 0.432 us | 0.627 us | 0.358 us |
 | thresholds | POR rising threshold | 1.0 to 1.2 V | 1.084 V | 1.103 V | 1.077 V | 1.105 V |
 | thresholds | rail-good falling threshold | 1.30 to 1.45 V | 1.363 V | 1.397 V | 1.360 V | 1.392 V |
-| slowstart | POR rising on a 100 ms ramp from 0 V | 1.0 to 1.2 V | 1.082 V | 1.103 V | 1.075 V | 1.104 V |
+| slowstart | POR rising on a 100 ms ramp from 0 V | 1.0 to 1.2 V | 1.081 V | 1.103 V | 1.075 V | 1.104 V |
 | slowstart | rail-good high between 0.45 and 1.3 V on that ramp | 0 ms | 0 ms | 0 ms | 0 ms | 0 ms |
 | iq | quiescent current at 1.2 V | at most 700 nA, at tt only | 412 nA | 1338 nA | 703 nA | 750 nA |
 | clampiv | rail with 0.6 mA shunted | at most 1.75 V | 1.704 V | 1.786 V | **1.821 V** | 1.665 V |

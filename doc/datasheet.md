@@ -80,7 +80,7 @@ The corners are tt (27 C), ss_cold (ss, 0 C, high resistors and capacitors) and 
 | peak of the rail and every stage output | cold start at -5 dBm, 10 pF, 0 and 70 C | 1.627 | 1.699 | 1.718 | V | porstart | extracted |
 | POR rising threshold | | 1.084 | 1.091 | 1.103 | V | thresholds | schematic |
 | POR rising threshold, mismatch | | 1.058 | | 1.126 | V | thresholds | schematic |
-| POR rising threshold, slow start | 100 ms ramp from 0 V, RF off, once the rail has passed 0.45 V | 1.082 | 1.089 | 1.103 | V | slowstart | schematic |
+| POR rising threshold, slow start | 100 ms ramp from 0 V, RF off, once the rail has passed 0.45 V | 1.081 | 1.089 | 1.103 | V | slowstart | schematic |
 | POR rising threshold, slow start, mismatch | as above | 1.054 | | 1.125 | V | slowstart | schematic |
 | rail-good high below 1.3 V, slow start | as above, nominal and mismatch | 0 | 0 | 0 | ms | slowstart | schematic |
 | POR falling threshold | | 1.058 | 1.065 | 1.076 | V | model (sense run) | schematic |

@@ -36,7 +36,7 @@ Each design failure met while the first cut was built, with its cause and its fi
 | nbias slewed for about 3 us after start. | It carries the gates of six tail devices. | The start-up branch also charges nbias. |
 | `refstart` settled 1.14 us after the ramp at tt and 2.80 us at ss_cold (limit 1.0 us). | At ss_cold the pg pull's two 0.42/16 um limiters let the loop crawl up only after av, and the 0.84/2 um NMOS units and six tail gates on nbias charged slowly at a few tens of nA. At tt start fell, rose again on the rail ramp and overdrove the loop, and the comparators' switching disturbed vref. | The pg limiters are 0.42/3 um, so the loop comes up before av. Every NMOS unit of the loop and of nbias, and the comparator tails, is 0.42/1 um, the same W/L at a quarter of the gate. The running detector sinks an eighth unit (0.42/4 um), so it still reads the smaller units as running. A 9 fF MIM couples apn up with the rail ramp, so lp cannot release start before the av detector has seen the loop. `refstart` then reads 0.419 us at tt, 0.845 us at ss_cold and 0.441 us at ff_hot. |
 | The 30-sample threshold runs spread about twice their budget: POR sigma 20.9 mV at tt and a sample at 1.205 V at ff_hot, rail-good sigma 20 mV with samples at 1.294 V (ss_cold) and 1.456 V (ff_hot). | The vref pair (2 x 8 um2 of native) gave about 1.5 mV of offset, the comparator pair of four 4 um2 natives about 3 mV, the POR divider's units were small and the POR sat high in the window. | vref: natives of 2 x 40 um2 over regular halves of 2.05/2.5 um, which drift under 0.3 mV over 0 to 70 C and move 5 mV from ss to ff. Comparator: one two-finger 4.2/7.6 um native a side, with the hysteresis stack made of fingers of the pair, and the second stage's lvt pull-up at L = 2 um, since L = 1 um moved both thresholds by 6 mV at the tap at ff_hot. POR divider: lvt units of 1.7/6 um, five at the bottom and seven per upper position, which sets the tap 0.75 nUt ln(7/5) above a quarter of the rail and brings the POR down to about 1.1 V. Rail-good divider: nl 30/4 um units (about 0.5 mV of mismatch at 7 nA). A 12 fF MIM from the POR tap to vss holds the tap to its ratio on a fast edge (9% above it without), and 10 fF from the rail-good tap to the rail speeds its edge; more than 15 fF on the POR tap delayed the POR at ss_cold. The 30-sample runs (`signoff sim signoff/vigor_tap.toml thresholds --corner C --samples 30`, schematic) then read the POR rising at 1.080 to 1.114 V at tt, 1.071 to 1.109 V at ss_cold (sigma 10.4 mV) and 1.093 to 1.131 V at ff_hot (sigma 9.2 mV), and rail-good falling at 1.348 to 1.406 V at tt, 1.334 to 1.400 V at ss_cold (sigma 15.3 mV) and 1.370 to 1.422 V at ff_hot (sigma 11.5 mV). `iq` reads 640.6 nA at tt. |
-| On a 100 ms rail ramp from 0 V with RF off, as the 1 uF store charges at -12 dBm, por_n and rail_good went high far below their thresholds. At ss_cold 7 of 30 samples held por_n at the rail at 0.45 V and 8 held rail_good high for up to 12.4 ms below 1.3 V, and at ff_hot por_n rose at 0.392 V and fell again before 0.45 V without mismatch (`slowstart`, schematic). | ref_ok rose as soon as the start-up let go, at 0.34 to 0.41 V, while the loop was still limited by the rail and nbias sat within 20 to 50 mV of it. At ss_cold the second stage's sink M16 then beat M15 with o1 at vss, so o2 stayed low and out high. At ff_hot o2 was right, but the NOR's regular M21 lost to the leakage of the lvt pull-ups on a 0.4 V rail. No testbench dwelt below 0.6 V, because `thresholds`, `refstart`, `iq` and `porstart` ramp in 10 us or less, and the reference then starts near 0.73 V. | Each attempt was run with `slowstart` at each corner. Inverting the second stage, so that out needs o2 pulled up, failed every ss_cold sample (rail_good high for 6.6 to 18.6 ms), because on a low rail the tail on nbias overpowers both loads and o1 and n1 sit near 5 mV, which then reads as above the threshold. A headroom detector on ref_ok whose lvt pfet is gated by nbias rose only at 0.985 V at ss_cold, too near the POR. Gated by vss or vref against a sink on nbias, it read high from 0.3 V at ff_hot, where the sink on a rail-limited nbias is weaker than the pfet's leakage. Gated by vref against a sink on av (M44, 0.84/1.5 um), it met every `slowstart` row, but a rail step coupled through M43 into vref (a 70 mV dip against 25 mV) and the `model` testbench's delay run read the POR's falling edge 0.53 us after the step at tt and 0.89 us at ss_cold, against 0.35 and 0.58 us. The fix gives M43 (0.42/3 um lvt) its own reference vd, the pbias pair again at a half unit from pg (M49 to M51), so ref_ok is high only once vd and an lvt drop fit under the rail, at 0.86 V at ss_cold, 0.74 V at tt and 0.60 V at ff_hot (a copy of `slowstart` that also measures ref_ok). Fed by a native at zero gate drive instead, vd was held up by M43 from the rail ramp at ss_cold, so ref_ok never rose in `chain` or in the delay run, and a quarter unit from pg slowed `refstart` to 0.926 us at ss_cold. M21 and M22 are lvt, so the NOR holds out low from 0.45 V at ff_hot even with the old ref_ok (30 samples). M44 first sat on nbias and slowed `refstart` to 0.957 us at ss_cold. With the old circuit, `slowstart` at the skewed corners (sf and fs at 0 and 70 C, outside the sign-off) put por_n high at 0.45 to 0.49 V and rail_good high for 2.5 to 10.9 ms. `slowstart` now reads por_n rising at 1.054 to 1.125 V and rail_good high for 0 ms in 30 samples at each corner, and `iq` 670.0 nA at tt. `refstart` reads 0.459, 0.883 and 0.307 us, `porstart` 0.34, 0.43 and 0.34 us, and the delay run 0.345, 0.576 and 0.237 us (tt, ss_cold, ff_hot). At the skewed corners it now reads por_n rising at 1.051 to 1.144 V and rail_good high for 0 ms. |
+| On a 100 ms rail ramp from 0 V with RF off, as the 1 uF store charges at -12 dBm, por_n and rail_good went high far below their thresholds. At ss_cold 7 of 30 samples held por_n at the rail at 0.45 V and 8 held rail_good high for up to 12.4 ms below 1.3 V, and at ff_hot por_n rose at 0.392 V and fell again before 0.45 V without mismatch (`slowstart`, schematic). | ref_ok rose as soon as the start-up let go, at 0.34 to 0.41 V, while the loop was still limited by the rail and nbias sat within 20 to 50 mV of it. At ss_cold the second stage's sink M16 then beat M15 with o1 at vss, so o2 stayed low and out high. At ff_hot o2 was right, but the NOR's regular M21 lost to the leakage of the lvt pull-ups on a 0.4 V rail. No testbench dwelt below 0.6 V, because `thresholds`, `refstart`, `iq` and `porstart` ramp in 10 us or less, and the reference then starts near 0.73 V. | Each attempt was run with `slowstart` at each corner. Inverting the second stage, so that out needs o2 pulled up, failed every ss_cold sample (rail_good high for 6.6 to 18.6 ms), because on a low rail the tail on nbias overpowers both loads and o1 and n1 sit near 5 mV, which then reads as above the threshold. A headroom detector on ref_ok whose lvt pfet is gated by nbias rose only at 0.985 V at ss_cold, too near the POR. Gated by vss or vref against a sink on nbias, it read high from 0.3 V at ff_hot, where the sink on a rail-limited nbias is weaker than the pfet's leakage. Gated by vref against a sink on av (M44, 0.84/1.5 um), it met every `slowstart` row, but a rail step coupled through M43 into vref (a 70 mV dip against 25 mV) and the `model` testbench's delay run read the POR's falling edge 0.53 us after the step at tt and 0.89 us at ss_cold, against 0.35 and 0.58 us. The fix gives M43 (0.42/3 um lvt) its own reference vd, the pbias pair again at a half unit from pg (M49 to M51), so ref_ok is high only once vd and an lvt drop fit under the rail, at 0.86 V at ss_cold, 0.74 V at tt and 0.60 V at ff_hot (a copy of `slowstart` that also measures ref_ok). Fed by a native at zero gate drive instead, vd was held up by M43 from the rail ramp at ss_cold, so ref_ok never rose in `chain` or in the delay run, and a quarter unit from pg slowed `refstart` to 0.926 us at ss_cold. M21 and M22 are lvt, so the NOR holds out low from 0.45 V at ff_hot even with the old ref_ok (30 samples). M44 first sat on nbias and slowed `refstart` to 0.957 us at ss_cold. With the old circuit, `slowstart` at the skewed corners (sf and fs at 0 and 70 C, outside the sign-off) put por_n high at 0.45 to 0.49 V and rail_good high for 2.5 to 10.9 ms. `slowstart` (50 us steps, which cut its time points from 10,000 to 2,000 and moved no figure by more than 1 mV) now reads por_n rising at 1.054 to 1.125 V and rail_good high for 0 ms in 30 samples at each corner, and `iq` 670.0 nA at tt. `refstart` reads 0.459, 0.883 and 0.307 us, `porstart` 0.34, 0.43 and 0.34 us, and the delay run 0.345, 0.576 and 0.237 us (tt, ss_cold, ff_hot). At the skewed corners it now reads por_n rising at 1.051 to 1.144 V and rail_good high for 0 ms. At fs_hot that run took about 135,000 time points and 14 to 19 minutes, with the old circuit too, against 10,000 points at the other corners (10 us steps). Its cause was not looked for. |
 
 ## Search logic
 
