@@ -191,7 +191,7 @@ The amended plan was read once more for faults between its parts. These findings
    * - D5
      - With the lock reordered, the sign-off still takes about 25 minutes, and the work adds configurations, a longer ``stress`` and more agreement runs.
      - serious for CI
-     - ``chain_typ`` stops once the search has settled, the drawn blocks' configurations run beside vigor_tap's, and the work is done only when CI is measured under 30 minutes on a fresh clone.
+     - ``chain_typ`` stops once the search has settled, the drawn blocks' configurations run beside vigor_tap's, and the work is done only when CI is measured under 30 minutes on a fresh clone. The last run of ``.ci/run`` on a fresh clone, with the slow-start rows added, took 31 minutes on 8 cores, over that aim.
      - the wall time of ``.ci/run`` on a fresh clone
 
 A slow cold start on the 1 uF store, which no testbench had dwelt on, added E1.
